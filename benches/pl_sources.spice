@@ -1,0 +1,57 @@
+* ------------------------------------------------------------
+* pl_sources.spice: supply, reference, trim pins, RF ports
+* ------------------------------------------------------------
+* Expects .param fcode and qcode before the include. Pin levels
+* are parameters so that a bench can alterparam them.
+
+* code bits
+.param bf4 = {floor(fcode/16) - 2*floor(fcode/32)}
+.param bf3 = {floor(fcode/8)  - 2*floor(fcode/16)}
+.param bf2 = {floor(fcode/4)  - 2*floor(fcode/8)}
+.param bf1 = {floor(fcode/2)  - 2*floor(fcode/4)}
+.param bf0 = {fcode           - 2*floor(fcode/2)}
+.param bq3 = {floor(qcode/8)  - 2*floor(qcode/16)}
+.param bq2 = {floor(qcode/4)  - 2*floor(qcode/8)}
+.param bq1 = {floor(qcode/2)  - 2*floor(qcode/4)}
+.param bq0 = {qcode           - 2*floor(qcode/2)}
+
+* supply and reference
+vcc    vcc    0      {vdd}
+iref   0      iref   100u
+riref  iref   0      1meg
+
+* trim pins through 1 kohm
+* The pins step from 0 at 100 ps with 50 ps edges in a transient and hold
+* their code level in AC and noise runs.
+vtf4   tf4    0      dc {vdig*bf4} pulse(0 {vdig*bf4} 100p 50p 50p 1 2)
+vtf3   tf3    0      dc {vdig*bf3} pulse(0 {vdig*bf3} 100p 50p 50p 1 2)
+vtf2   tf2    0      dc {vdig*bf2} pulse(0 {vdig*bf2} 100p 50p 50p 1 2)
+vtf1   tf1    0      dc {vdig*bf1} pulse(0 {vdig*bf1} 100p 50p 50p 1 2)
+vtf0   tf0    0      dc {vdig*bf0} pulse(0 {vdig*bf0} 100p 50p 50p 1 2)
+vtq3   tq3    0      dc {vdig*bq3} pulse(0 {vdig*bq3} 100p 50p 50p 1 2)
+vtq2   tq2    0      dc {vdig*bq2} pulse(0 {vdig*bq2} 100p 50p 50p 1 2)
+vtq1   tq1    0      dc {vdig*bq1} pulse(0 {vdig*bq1} 100p 50p 50p 1 2)
+vtq0   tq0    0      dc {vdig*bq0} pulse(0 {vdig*bq0} 100p 50p 50p 1 2)
+rtf4   tf4    trim_f4 1k
+rtf3   tf3    trim_f3 1k
+rtf2   tf2    trim_f2 1k
+rtf1   tf1    trim_f1 1k
+rtf0   tf0    trim_f0 1k
+rtq3   tq3    trim_q3 1k
+rtq2   tq2    trim_q2 1k
+rtq1   tq1    trim_q1 1k
+rtq0   tq0    trim_q0 1k
+
+* 50 ohm source a side, AC-coupled
+rsp    rf_inp sbp    50
+rsn    rf_inn sbn    50
+csp    sbp    srcp   100p
+csn    sbn    srcn   100p
+
+* 50 ohm load a side, AC-coupled, with a source for reverse runs
+clp    rf_outp lbp   100p
+cln    rf_outn lbn   100p
+rlp    lbp    loadp  50
+rln    lbn    loadn  50
+vlp    loadp  0      dc 0 ac 0
+vln    loadn  0      dc 0 ac 0

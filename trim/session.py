@@ -1,0 +1,179 @@
+# ---------------------------------------------------------------------------
+# session.py: one persistent ngspice process driven through a pipe
+# ---------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+from collections import Counter
+from pathlib import Path
+
+PDK_NAME = "ihp-sg13g2"
+
+# Any of these in ngspice's output voids the command that caused it
+FAILURES = re.compile(
+    r"\berror\b|aborted|singular matrix|timestep too small|fatal|no such|"
+    r"cannot|can't|not found|could not",
+    re.IGNORECASE)
+PROMPT = re.compile(r"^ngspice \d+ -> ")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- run folder
+
+def write_spiceinit(folder, pdk_root=None):
+    """Write .spiceinit for one thread, with the kit's OSDI models when given."""
+    lines = ["set num_threads=1"]
+    if pdk_root is not None:
+        ngspice_dir = Path(pdk_root) / PDK_NAME / "libs.tech" / "ngspice"
+        source = ngspice_dir / ".spiceinit"
+        if not source.is_file():
+            raise SimulationError(f"no kit .spiceinit at {source}")
+        for line in source.read_text().splitlines():
+            if not line.strip().startswith("osdi"):
+                continue
+            model = Path(line.split()[1].strip("'\"").split("/osdi/")[-1])
+            path = ngspice_dir / "osdi" / model
+            if not path.is_file():
+                raise SimulationError(f"OSDI model {path} is missing")
+            lines.append(f"osdi '{path}'")
+        if len(lines) == 1:
+            raise SimulationError(f"{source} lists no OSDI models")
+    path = Path(folder) / ".spiceinit"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# ---------------------------------------------------------------- session
+
+class Session:
+    """ngspice in pipe mode on one deck, kept loaded between analyses.
+
+    Each command batch ends with an echo of a numbered marker, and the
+    output up to that marker is scanned for failures.
+    """
+
+    def __init__(self, deck, folder, name="ngspice"):
+        self.folder = Path(folder).resolve()
+        self.deck = Path(deck).resolve()
+        self.counts = Counter()
+        self.log_path = self.folder / f"{name}.log"
+        self._marker = 0
+
+        if not self.deck.is_file():
+            raise SimulationError(f"no deck at {self.deck}")
+        if not (self.folder / ".spiceinit").is_file():
+            raise SimulationError(f"no .spiceinit in {self.folder}")
+
+        environment = dict(os.environ, PDK=PDK_NAME)
+        try:
+            self.process = subprocess.Popen(
+                ["ngspice", "-p", str(self.deck)], cwd=self.folder, env=environment,
+                stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                text=True, bufsize=1)
+        except OSError as error:
+            raise SimulationError(f"ngspice does not start: {error}") from None
+        self._log = open(self.log_path, "w")
+        try:
+            self.command()
+        except SimulationError:
+            self.kill()
+            raise
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        if kind is None:
+            self.close()
+        else:
+            self.kill()
+
+    # ------------------------------------------------------------ exchange
+
+    def command(self, *lines):
+        """Send command lines, wait for them to finish, and check the output."""
+        if self.process.poll() is not None:
+            raise SimulationError(f"ngspice has exited with code {self.process.returncode}")
+        self._marker += 1
+        marker = f"@@done {self._marker}"
+        text = "".join(f"{line}\n" for line in lines) + f"echo {marker}\n"
+        self._log.write(text)
+        try:
+            self.process.stdin.write(text)
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SimulationError("ngspice closed its input") from None
+
+        output = []
+        while True:
+            line = self.process.stdout.readline()
+            if line == "":
+                self._log.write("".join(output))
+                self._log.flush()
+                tail = "".join(output[-20:])
+                raise SimulationError(f"ngspice stopped before finishing:\n{tail}")
+            if line.strip() == marker:
+                break
+            output.append(line)
+        self._log.write("".join(output))
+        self._log.flush()
+
+        sent = {line.strip() for line in lines} | {f"echo {marker}"}
+        for line in output:
+            content = PROMPT.sub("", line).strip()
+            if content in sent:
+                continue
+            if FAILURES.search(content):
+                raise SimulationError(
+                    f"ngspice failed on '{'; '.join(lines) or 'loading ' + self.deck.name}': "
+                    f"{content}\n(log in {self.log_path})")
+        return "".join(output)
+
+    def alter(self, device, value, parameter="dc"):
+        self.command(f"alter {device} {parameter} = {value}")
+
+    def alter_vector(self, device, parameter, values):
+        listed = " ".join(f"{value:.9g}" for value in values)
+        self.command(f"alter @{device}[{parameter}] = [ {listed} ]")
+
+    def run(self, analysis, vectors, output):
+        """Run one analysis and write the named vectors to output in the run folder."""
+        path = self.folder / output
+        if path.exists():
+            path.unlink()
+        self.counts[analysis.split()[0].lower()] += 1
+        self.command(
+            analysis,
+            f"wrdata {output} {' '.join(vectors)}",
+            "destroy all")
+        if not path.is_file() or path.stat().st_size == 0:
+            raise SimulationError(f"'{analysis}' left no output in {path}")
+        return path
+
+    # ------------------------------------------------------------ shutdown
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            rest = self.process.stdout.read()
+            self._log.write(rest)
+            self.process.wait()
+        self._log.close()
+        if self.process.returncode != 0:
+            raise SimulationError(f"ngspice exited with code {self.process.returncode}")
+
+    def kill(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        if not self._log.closed:
+            self._log.close()

@@ -1,0 +1,89 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {------------------------------------------------------------
+pl_gain.sch: second stage and tunable feedback followers
+------------------------------------------------------------} -420 -560 0 0 0.3 0.3 {}
+C {iopin.sym} -400 -440 0 1 {name=p1 lab=vcc}
+C {iopin.sym} -400 -420 0 1 {name=p2 lab=vss}
+C {ipin.sym} -400 -400 0 0 {name=p3 lab=n1p}
+C {ipin.sym} -400 -380 0 0 {name=p4 lab=n1n}
+C {iopin.sym} -400 -360 0 1 {name=p5 lab=n2p}
+C {iopin.sym} -400 -340 0 1 {name=p6 lab=n2n}
+C {iopin.sym} -400 -320 0 1 {name=p7 lab=n3p}
+C {iopin.sym} -400 -300 0 1 {name=p8 lab=n3n}
+C {iopin.sym} -400 -280 0 1 {name=p9 lab=fbp}
+C {iopin.sym} -400 -260 0 1 {name=p10 lab=fbn}
+C {ipin.sym} -400 -240 0 0 {name=p11 lab=vbn}
+
+T {------------------------------------------------------------
+differential pair, 4 units a side
+------------------------------------------------------------} -420 -160 0 0 0.2 0.2 {}
+T {4 units at 1 mA each keep high injection low
+and re/4 small against 1/gm} -200 -120 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} -300 -40 0 0 {name=QGP[3:0] model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -280 -70 0 1 {name=l1 lab=n2n}
+C {lab_pin.sym} -320 -40 0 0 {name=l2 lab=n1p}
+C {lab_pin.sym} -280 -10 0 1 {name=l3 lab=gtail}
+C {lab_pin.sym} -280 -40 0 1 {name=l4 lab=vss}
+C {sg13g2_pr/npn13G2.sym} -100 -40 0 0 {name=QGN[3:0] model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -80 -70 0 1 {name=l5 lab=n2p}
+C {lab_pin.sym} -120 -40 0 0 {name=l6 lab=n1n}
+C {lab_pin.sym} -80 -10 0 1 {name=l7 lab=gtail}
+C {lab_pin.sym} -80 -40 0 1 {name=l8 lab=vss}
+T {4.0 mA tail at every code, 80 unit cells} -200 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 100 0 0 {name=MT l=0.5u w=400u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 70 0 1 {name=l9 lab=gtail}
+C {lab_pin.sym} -220 100 0 0 {name=l10 lab=vbn}
+C {lab_pin.sym} -180 130 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} -180 100 0 1 {name=l12 lab=vss}
+
+T {------------------------------------------------------------
+loads R2 and n2 pole
+------------------------------------------------------------} -420 180 0 0 0.2 0.2 {}
+T {125 ohm: loop gain with the Q PMOS off, 0.25 V drop} -200 220 0 0 0.15 0.15 {}
+C {sg13g2_pr/rsil.sym} -300 280 0 0 {name=R2P w=2e-6 l=30.2e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -300 250 0 0 {name=l13 lab=vcc}
+C {lab_pin.sym} -300 310 0 0 {name=l14 lab=n2p}
+C {sg13g2_pr/rsil.sym} -200 280 0 0 {name=R2N w=2e-6 l=30.2e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -200 250 0 0 {name=l15 lab=vcc}
+C {lab_pin.sym} -200 310 0 0 {name=l16 lab=n2n}
+T {n2 is the lowest fixed pole, so it carries the largest capacitor} -100 340 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} -300 400 0 0 {name=CN2P w=20e-6 l=20e-6 model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} -300 370 0 0 {name=l17 lab=n2p}
+C {lab_pin.sym} -300 430 0 0 {name=l18 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -200 400 0 0 {name=CN2N w=20e-6 l=20e-6 model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} -200 370 0 0 {name=l19 lab=n2n}
+C {lab_pin.sym} -200 430 0 0 {name=l20 lab=vss}
+
+T {------------------------------------------------------------
+feedback followers and tuned pole n3
+------------------------------------------------------------} 100 -160 0 0 0.2 0.2 {}
+T {2 units halve re, so gm sets the n3 pole over a wider range} 300 -120 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 200 -40 0 0 {name=QFFP[1:0] model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 220 -70 0 1 {name=l21 lab=vcc}
+C {lab_pin.sym} 180 -40 0 0 {name=l22 lab=n2p}
+C {lab_pin.sym} 220 -10 0 1 {name=l23 lab=n3p}
+C {lab_pin.sym} 220 -40 0 1 {name=l24 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 400 -40 0 0 {name=QFFN[1:0] model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 420 -70 0 1 {name=l25 lab=vcc}
+C {lab_pin.sym} 380 -40 0 0 {name=l26 lab=n2n}
+C {lab_pin.sym} 420 -10 0 1 {name=l27 lab=n3n}
+C {lab_pin.sym} 420 -40 0 1 {name=l28 lab=vss}
+T {C3: pole gm_f/C3 spans the tuning range as I_f moves 9:1} 300 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 200 100 0 0 {name=C3P w=10.8e-6 l=10.8e-6 model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 200 70 0 0 {name=l29 lab=n3p}
+C {lab_pin.sym} 200 130 0 0 {name=l30 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 400 100 0 0 {name=C3N w=10.8e-6 l=10.8e-6 model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 400 70 0 0 {name=l31 lab=n3n}
+C {lab_pin.sym} 400 130 0 0 {name=l32 lab=vss}
+T {1 pF coupling: 20 ohm at 8 GHz against the 2 kohm base bias} 300 180 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 200 240 0 0 {name=CCP w=25.8e-6 l=25.8e-6 model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 200 210 0 0 {name=l33 lab=n3p}
+C {lab_pin.sym} 200 270 0 0 {name=l34 lab=fbp}
+C {sg13g2_pr/cap_cmim.sym} 400 240 0 0 {name=CCN w=25.8e-6 l=25.8e-6 model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 400 210 0 0 {name=l35 lab=n3n}
+C {lab_pin.sym} 400 270 0 0 {name=l36 lab=fbn}
