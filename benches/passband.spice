@@ -10,13 +10,12 @@ vsn srcn 0 dc 0 ac -0.5
 .control
 set num_threads=1
 save lbp lbn
-ac lin 1101 3g 14g
+ac lin 1951 0.5g 20g
 let s21_db = db(2*(v(lbp)-v(lbn)))
-let slope = deriv(s21_db)
-meas ac fc_hz when slope=0 fall=1
-meas ac s21_peak_db max s21_db
+meas ac peak_db max s21_db
+meas ac fc_hz when s21_db=peak_db-1e-4 cross=1
 let fc_ghz = fc_hz/1e9
-print fc_ghz s21_peak_db
+print fc_ghz peak_db
 .endc
 
 .end

@@ -12,20 +12,20 @@ set num_threads=1
 save lbp lbn
 
 * code 0
-ac lin 1101 2g 14g
+ac lin 1951 0.5g 20g
 let s21_db = db(2*(v(lbp)-v(lbn)))
-let slope = deriv(s21_db)
-meas ac fc_low_hz when slope=0 fall=1
+meas ac peak_db max s21_db
+meas ac fc_low_hz when s21_db=peak_db-1e-4 cross=1
 let fc_low_ghz = fc_low_hz/1e9
 print fc_low_ghz
 
 * code 31
 alterparam fcode = 31
 reset
-ac lin 1101 2g 14g
+ac lin 1951 0.5g 20g
 let s21_db = db(2*(v(lbp)-v(lbn)))
-let slope = deriv(s21_db)
-meas ac fc_high_hz when slope=0 fall=1
+meas ac peak_db max s21_db
+meas ac fc_high_hz when s21_db=peak_db-1e-4 cross=1
 let fc_high_ghz = fc_high_hz/1e9
 print fc_high_ghz
 .endc

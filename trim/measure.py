@@ -81,12 +81,12 @@ def read_wrdata(path):
     except ValueError:
         pass
 
+    if any(len(row) != len(names) for row in lines[1:]):
+        raise MeasureError(f"{path} has rows whose width differs from its {len(names)} names")
     try:
         table = np.array([[float(token) for token in row] for row in lines[1:]])
     except ValueError as error:
         raise MeasureError(f"{path} holds a value that is not a number: {error}") from None
-    if any(len(row) != len(names) for row in lines[1:]):
-        raise MeasureError(f"{path} has rows whose width differs from its {len(names)} names")
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path} holds NaN or infinite values")
 
@@ -299,6 +299,18 @@ def iip3_dbm(pin_dbm, fundamental, intermod):
     if intermod >= fundamental:
         raise MeasureError("IM3 is not below the fundamental, so the level is not in the cubic range")
     return float(pin_dbm + 10.0 * math.log10(fundamental / intermod))
+
+
+def two_tone_iip3_dbm(time, signal, low, high, start, stop, pin_dbm):
+    """Lower of the two IIP3 figures, each tone against the IM3 on its own side."""
+    def tone(freq):
+        return tone_amplitude(time, signal, freq, start, stop)
+
+    sides = {
+        "low": iip3_dbm(pin_dbm, tone(low), tone(2 * low - high)),
+        "high": iip3_dbm(pin_dbm, tone(high), tone(2 * high - low)),
+    }
+    return min(sides.values()), sides
 
 
 # ---------------------------------------------------------------- stability

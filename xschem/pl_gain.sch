@@ -74,10 +74,10 @@ C {lab_pin.sym} 380 -40 0 0 {name=l26 lab=n2n}
 C {lab_pin.sym} 420 -10 0 1 {name=l27 lab=n3n}
 C {lab_pin.sym} 420 -40 0 1 {name=l28 lab=vss}
 T {C3: pole gm_f/C3 spans the tuning range as I_f moves 9:1} 300 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 200 100 0 0 {name=C3P w=10.8e-6 l=10.8e-6 model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 200 100 0 0 {name=C3P w=10.1e-6 l=10.1e-6 model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 200 70 0 0 {name=l29 lab=n3p}
 C {lab_pin.sym} 200 130 0 0 {name=l30 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 400 100 0 0 {name=C3N w=10.8e-6 l=10.8e-6 model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 400 100 0 0 {name=C3N w=10.1e-6 l=10.1e-6 model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 400 70 0 0 {name=l31 lab=n3n}
 C {lab_pin.sym} 400 130 0 0 {name=l32 lab=vss}
 T {1 pF coupling: 20 ohm at 8 GHz against the 2 kohm base bias} 300 180 0 0 0.15 0.15 {}

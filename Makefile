@@ -1,0 +1,52 @@
+# ------------------------------------------------------------
+# Makefile: netlists, tests, trim and sign-off
+# ------------------------------------------------------------
+
+export PDK := ihp-sg13g2
+XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS      := pl_input pl_gain pl_qctl pl_outbuf pl_fdac pl_qdac pl_bias
+NETLISTS   := $(CELLS:%=build/xschem/%.spice)
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON     ?= python3
+
+.PHONY: all netlist test trim signoff tune-sweep clean
+
+all: netlist
+
+# ------------------------------------------------------------ netlists
+# xschem exits 0 even when it writes nothing, so each netlist is checked
+# for its own subckt line.
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem "$$HOME/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/xschem $< > build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || (echo "netlist of $* has no subckt" && rm -f $@ && exit 1)
+
+# ------------------------------------------------------------ tests
+test: netlist
+	$(PYTHON) -m pytest -q tests
+
+# ------------------------------------------------------------ main job
+trim: netlist
+	signoff sim signoff/pesto_loop.toml trim --corner tt
+
+# ------------------------------------------------------------ sign-off
+signoff: netlist
+	@for config in $(CONFIGS); do \
+	  log=build/signoff_$$(basename $$config .toml).log; start=$$(date +%s); \
+	  signoff run $$config | tee $$log; \
+	  echo "$$config took $$(( $$(date +%s) - start )) s"; \
+	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)$$' || exit 1; \
+	done
+
+# ------------------------------------------------------------ tune curve
+# Records every frequency code's centre frequency at tt in doc/tune_tt.csv.
+tune-sweep: netlist
+	signoff sim signoff/pesto_loop.toml tunesweep --corner tt | tee build/tune_sweep.log
+	$(PYTHON) benches/tune_record.py build/signoff/pesto_loop.sim.tunesweep/spec/tunesweep/tt/run.log doc/tune_tt.csv
+
+clean:
+	rm -rf build

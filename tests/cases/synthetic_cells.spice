@@ -1,0 +1,3 @@
+* ---------------------------------------------------------------------------
+* synthetic_cells.spice: empty leaf netlist for synthetic trim tests
+* ---------------------------------------------------------------------------

@@ -1,0 +1,115 @@
+# ---------------------------------------------------------------------------
+# test_search.py: trim search on synthetic resonators
+# ---------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+import search
+from measure import MeasureError
+from search import Search, Sweep
+
+TARGET = 7.5e9
+
+
+class Resonator:
+    """Second-order bandpass whose centre falls and whose peak rises with the Q code."""
+
+    def __init__(self, base=5.8e9, step=1.017, pull=0.008):
+        self.base = base
+        self.step = step
+        self.pull = pull
+        self.calls = 0
+
+    def fc(self, fcode, qcode):
+        return self.base * self.step ** fcode * (1 - self.pull * qcode)
+
+    def peak_db(self, fcode, qcode):
+        return 3.0 + 1.2 * qcode + 0.02 * fcode
+
+    def quality(self, qcode):
+        return 3.0 + 1.2 * qcode
+
+    def response(self, freq, fcode, qcode):
+        x = np.asarray(freq) / self.fc(fcode, qcode)
+        return 10 ** (self.peak_db(fcode, qcode) / 20) / (1 + 1j * self.quality(qcode) * (x - 1 / x))
+
+    def ac(self, fcode, qcode, start, stop, points):
+        assert 0 <= fcode < 32 and 0 <= qcode < 16
+        self.calls += 1
+        freq = np.linspace(start, stop, points)
+        return Sweep(freq, self.response(freq, fcode, qcode))
+
+
+def nearest_fcode(device, qcode, target=TARGET):
+    return min(range(32), key=lambda fcode: abs(device.fc(fcode, qcode) - target))
+
+
+def test_q_search_lands_on_peak_nearest_15_db():
+    device = Resonator()
+
+    # the expected codes, by brute force over every code pair
+    centred = {qcode: nearest_fcode(device, qcode) for qcode in range(16)}
+    misses = {qcode: abs(device.peak_db(centred[qcode], qcode) - 15.0) for qcode in range(16)}
+    best_q = min(misses, key=misses.get)
+    runner_up = sorted(misses.values())[1]
+    assert runner_up - misses[best_q] > 0.3
+
+    # S21 read at the target with the frequency code left where q 8 put it
+    # rises and then falls, and never reaches 15 dB
+    fixed = [20 * np.log10(abs(device.response(TARGET, centred[8], qcode))) for qcode in range(16)]
+    assert max(fixed) < 14.5
+    top = int(np.argmax(fixed))
+    assert 0 < top < 15 and fixed[15] < fixed[top] - 1.0
+
+    trimmed = Search(device, TARGET).run()
+    assert (trimmed.fcode, trimmed.qcode) == (centred[best_q], best_q)
+    assert trimmed.s21_db == pytest.approx(device.peak_db(centred[best_q], best_q), abs=0.02)
+    assert trimmed.fc == pytest.approx(device.fc(centred[best_q], best_q), rel=1e-4)
+    assert abs(trimmed.s21_db - 15.0) < 0.6
+    assert trimmed.runs == device.calls
+    assert trimmed.rounds <= search.MAX_ROUNDS
+
+
+def test_search_is_deterministic_and_counted():
+    first, second = Resonator(), Resonator()
+    a = Search(first, TARGET).run()
+    b = Search(second, TARGET).run()
+    assert (a.fcode, a.qcode, a.runs, a.trace) == (b.fcode, b.qcode, b.runs, b.trace)
+    assert a.runs == first.calls < 40
+
+
+@pytest.mark.parametrize("target", [6.5e9, 7.5e9, 8.5e9, 7.77e9])
+def test_frequency_code_is_the_nearer_neighbour(target):
+    device = Resonator(pull=0.0)
+    trimmed = Search(device, target).run()
+    assert trimmed.fcode == nearest_fcode(device, trimmed.qcode, target)
+    assert abs(trimmed.fc / target - 1) < 0.5 * (device.step - 1) + 1e-3
+
+
+def test_frequency_search_stops_at_the_code_range():
+    device = Resonator(pull=0.0)
+    low = Search(device, device.fc(0, 8) * 0.99)
+    assert low.binary_frequency(8) == 0
+    assert low.recentre_frequency(20, 8) == 0
+    high = Search(device, device.fc(31, 8) * 1.01)
+    assert high.binary_frequency(8) == 31
+    assert high.recentre_frequency(3, 8) == 31
+
+
+def test_recentring_matches_binary_search_from_any_start():
+    device = Resonator()
+    reference = Search(device, TARGET)
+    expected = reference.binary_frequency(11)
+    for start in (0, 7, expected, 24, 31):
+        assert Search(device, TARGET).recentre_frequency(start, 11) == expected
+
+
+def test_wrong_sweep_from_the_device_fails():
+    class Short(Resonator):
+        def ac(self, fcode, qcode, start, stop, points):
+            sweep = super().ac(fcode, qcode, start, stop, points)
+            return Sweep(sweep.freq[:-1], sweep.s21[:-1])
+
+    with pytest.raises(MeasureError, match="points"):
+        Search(Short(), TARGET).run()

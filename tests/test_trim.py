@@ -1,0 +1,185 @@
+# ---------------------------------------------------------------------------
+# test_trim.py: trim bench end to end on a synthetic loop
+# ---------------------------------------------------------------------------
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from conftest import CASES, ROOT
+import measure
+import trim
+
+SYNTHETIC = CASES / "synthetic_loop.spice"
+TRIM_FIGURES = ("fc_error_6g5_pct", "fc_error_7g5_pct", "fc_error_8g5_pct",
+                "s21_6g5_db", "s21_7g5_db", "s21_8g5_db",
+                "bw_7g5_ghz", "q_7g5", "s11_db", "nf_db")
+
+# synthetic loop values
+INPUT_OHMS = 120.0
+BLOCK_FARADS = 10e-12
+LIMIT_VOLTS = 20e-3
+
+
+def run_trim(folder, mode, dut=SYNTHETIC, **overrides):
+    environment = dict(os.environ,
+                       SIGNOFF_HEADER=str(CASES / "synthetic_header.spice"),
+                       SIGNOFF_NETLIST=str(CASES / "synthetic_cells.spice"),
+                       SIGNOFF_DIR=str(folder),
+                       SIGNOFF_CORNER="tt", SIGNOFF_VDD="1.5", SIGNOFF_TEMP="27",
+                       SIGNOFF_VDIG="1.2", SIGNOFF_SEED="")
+    environment.update(overrides)
+    command = [sys.executable, str(ROOT / "trim" / "trim.py"), mode]
+    if dut is not None:
+        command += ["--dut", str(dut)]
+    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+    figures = dict((name, float(value)) for name, value in
+                   re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
+    return result, figures
+
+
+def input_divider(freq):
+    """DUT input voltage over open-circuit source voltage, DC blocks included."""
+    blocks = 2 / (2j * math.pi * freq * BLOCK_FARADS)
+    return abs(INPUT_OHMS / (INPUT_OHMS + 100.0 + blocks))
+
+
+def tanh_fundamental(amplitude):
+    phase = np.linspace(0, 2 * np.pi, 4096, endpoint=False)
+    wave = LIMIT_VOLTS * np.tanh(amplitude * np.sin(phase) / LIMIT_VOLTS)
+    return 2 * np.mean(wave * np.sin(phase))
+
+
+# ---------------------------------------------------------------- end to end
+
+def test_trim_mode_on_synthetic_loop(tmp_path):
+    result, figures = run_trim(tmp_path, "trim")
+    assert result.returncode == 0, result.stderr
+    assert tuple(figures) == TRIM_FIGURES
+
+    for key in ("6g5", "7g5", "8g5"):
+        # the synthetic code steps are below 2.2 %, so half a step bounds the error
+        assert abs(figures[f"fc_error_{key}_pct"]) < 1.1
+        assert abs(figures[f"s21_{key}_db"] - 15.0) < 0.6
+    assert figures["q_7g5"] == pytest.approx(7.5 / figures["bw_7g5_ghz"], rel=0.03)
+    assert 0.6 < figures["bw_7g5_ghz"] < 1.5
+
+    # worst S11 is at 6.5 GHz, where the DC blocks add the most reactance
+    blocks = 2 / (2j * math.pi * 6.5e9 * BLOCK_FARADS)
+    load = INPUT_OHMS + blocks
+    assert figures["s11_db"] == pytest.approx(20 * math.log10(abs((load - 100) / (load + 100))),
+                                              abs=0.05)
+    assert 0.5 < figures["nf_db"] < 10.0
+
+    log = (tmp_path / "trim.log").read_text()
+    per_target = [int(runs) for runs in re.findall(r"after \d rounds and (\d+) ac runs", log)]
+    total = int(re.search(r"trim session: ac (\d+)", log).group(1))
+    assert len(per_target) == 3 and total == sum(per_target) + 3
+    assert total <= 75
+    assert (tmp_path / ".spiceinit").read_text().startswith("set num_threads=1\n")
+
+
+def test_p1db_mode_on_synthetic_loop(tmp_path):
+    result, figures = run_trim(tmp_path, "p1db")
+    assert result.returncode == 0, result.stderr
+    assert set(figures) == {"p1db_dbm", "p1db_6g5_dbm", "p1db_7g5_dbm", "p1db_8g5_dbm",
+                            "p1db_6g5_17db_dbm"}
+
+    # the tanh input stage compresses 1 dB at a fixed amplitude on the DUT pins
+    small = tanh_fundamental(1e-6) / 1e-6
+    amplitudes = np.linspace(1e-3, 30e-3, 3000)
+    gains = np.array([tanh_fundamental(a) / a for a in amplitudes]) / small
+    at_pins = np.interp(-1.0, 20 * np.log10(gains[::-1]), amplitudes[::-1])
+    for key, target in (("6g5", 6.5e9), ("7g5", 7.5e9), ("8g5", 8.5e9)):
+        expected = measure.available_power_dbm(at_pins / input_divider(target), 100.0)
+        assert figures[f"p1db_{key}_dbm"] == pytest.approx(expected, abs=0.3)
+    assert figures["p1db_dbm"] == min(figures[f"p1db_{key}_dbm"] for key in ("6g5", "7g5", "8g5"))
+
+
+def test_iip3_mode_on_synthetic_loop(tmp_path):
+    result, figures = run_trim(tmp_path, "iip3")
+    assert result.returncode == 0, result.stderr
+    assert set(figures) == {"iip3_dbm"}
+
+    # two tones through the tanh stage, all orders included
+    per_tone = measure.open_circuit_peak(trim.IIP3_LEVEL_DBM, 100.0) * input_divider(7.5e9)
+    spacing = trim.IIP3_SPACING
+    time = np.linspace(0, 1 / spacing, 200001)
+    low, high = 150 * spacing, 151 * spacing
+    wave = LIMIT_VOLTS * np.tanh(per_tone * (np.sin(2 * np.pi * low * time)
+                                             + np.sin(2 * np.pi * high * time)) / LIMIT_VOLTS)
+    fundamental = measure.tone_amplitude(time, wave, low, 0, 1 / spacing)
+    intermod = measure.tone_amplitude(time, wave, 2 * low - high, 0, 1 / spacing)
+    expected = measure.iip3_dbm(trim.IIP3_LEVEL_DBM, fundamental, intermod)
+    assert figures["iip3_dbm"] == pytest.approx(expected, abs=0.3)
+
+
+# ---------------------------------------------------------------- failures
+
+def test_missing_environment_fails(tmp_path):
+    result, figures = run_trim(tmp_path, "trim", SIGNOFF_VDIG="")
+    assert result.returncode != 0 and not figures
+    assert "SIGNOFF_VDIG" in result.stderr
+
+
+def test_broken_dut_fails(tmp_path):
+    dut = tmp_path / "broken.spice"
+    dut.write_text(SYNTHETIC.read_text().replace("ltank    tank     vss      1n",
+                                                 "ltank    tank     nowhere_sub 1n x"))
+    result, figures = run_trim(tmp_path, "trim", dut=dut)
+    assert result.returncode != 0 and not figures
+
+
+def test_dut_without_passband_fails(tmp_path):
+    dut = tmp_path / "flat.spice"
+    dut.write_text(SYNTHETIC.read_text().replace("ltank    tank     vss      1n",
+                                                 "ltank    tank     vss      1"))
+    result, figures = run_trim(tmp_path, "trim", dut=dut)
+    assert result.returncode != 0 and not figures
+    assert "edge" in result.stderr
+
+
+def test_missing_top_netlist_fails(tmp_path):
+    result, figures = run_trim(tmp_path, "trim", dut=tmp_path / "absent.spice")
+    assert result.returncode != 0 and "no netlist" in result.stderr
+
+
+# ---------------------------------------------------------------- figures
+
+def results(s11, nf):
+    return {key: {"fc": target * 1.01, "s21_db": 15.0, "bw": 1e9, "s11_db": s11[i], "nf_db": nf[i]}
+            for i, (key, target) in enumerate(trim.TARGETS.items())}
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
+def test_trim_figures_take_the_worst(order):
+    s11 = [[-18.0, -12.0, -25.0][i] for i in order]
+    nf = [[9.0, 11.5, 10.0][i] for i in order]
+    figures = trim.trim_figures(results(s11, nf))
+    assert figures["s11_db"] == -12.0
+    assert figures["nf_db"] == 11.5
+    assert figures["fc_error_8g5_pct"] == pytest.approx(1.0)
+    assert figures["q_7g5"] == pytest.approx(7.575)
+
+
+@pytest.mark.parametrize("values", [(-33.0, -35.5, -34.0), (-35.5, -33.0, -34.0)])
+def test_p1db_figures_take_the_worst(values):
+    p1db = dict(zip(("6g5", "7g5", "8g5"), values), **{"6g5_17db": -40.0})
+    figures = trim.p1db_figures(p1db)
+    assert figures["p1db_dbm"] == -35.5
+    assert figures["p1db_6g5_17db_dbm"] == -40.0
+
+
+def test_trim_levels_follow_the_code_bits():
+    levels = dict(trim.trim_levels(0b10110, 0b1001, 1.08))
+    assert [levels[name] for name in trim.F_SOURCES] == [1.08, 0.0, 1.08, 1.08, 0.0]
+    assert [levels[name] for name in trim.Q_SOURCES] == [1.08, 0.0, 0.0, 1.08]
+    with pytest.raises(trim.BenchError):
+        trim.trim_levels(32, 0, 1.2)
+    with pytest.raises(trim.BenchError):
+        trim.trim_levels(0, -1, 1.2)

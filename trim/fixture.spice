@@ -1,0 +1,67 @@
+pesto_loop trim fixture
+* ---------------------------------------------------------------------------
+* fixture.spice: bench template around pesto_loop for trim.py
+* ---------------------------------------------------------------------------
+
+${includes}
+
+* supply and reference
+vcc      vcc        0          dc {vdd}
+iref     0          iref       dc 100u
+rref     iref       0          1meg
+
+* trim pins, set by alter
+vtf4     trim_f4_d  0          dc 0 pulse(0 0 100p 50p 50p 1 2)
+vtf3     trim_f3_d  0          dc 0 pulse(0 0 100p 50p 50p 1 2)
+vtf2     trim_f2_d  0          dc 0 pulse(0 0 100p 50p 50p 1 2)
+vtf1     trim_f1_d  0          dc 0 pulse(0 0 100p 50p 50p 1 2)
+vtf0     trim_f0_d  0          dc 0 pulse(0 0 100p 50p 50p 1 2)
+vtq3     trim_q3_d  0          dc 0 pulse(0 0 100p 50p 50p 1 2)
+vtq2     trim_q2_d  0          dc 0 pulse(0 0 100p 50p 50p 1 2)
+vtq1     trim_q1_d  0          dc 0 pulse(0 0 100p 50p 50p 1 2)
+vtq0     trim_q0_d  0          dc 0 pulse(0 0 100p 50p 50p 1 2)
+rtf4     trim_f4_d  trim_f4    1k
+rtf3     trim_f3_d  trim_f3    1k
+rtf2     trim_f2_d  trim_f2    1k
+rtf1     trim_f1_d  trim_f1    1k
+rtf0     trim_f0_d  trim_f0    1k
+rtq3     trim_q3_d  trim_q3    1k
+rtq2     trim_q2_d  trim_q2    1k
+rtq1     trim_q1_d  trim_q1    1k
+rtq0     trim_q0_d  trim_q0    1k
+
+* rf drive for ac and transient runs
+* The AC sources carry the small signal. The behavioural sources in series
+* are zero at DC and in AC, and give the transient its stepped envelope
+* times one or two tones.
+${ac}vinp     src_p      drive_p    dc 0 ac 0.5
+${ac}vinn     src_n      drive_n    dc 0 ac 0.5 180
+${ac}bdrivep  drive_p    0          v = 0.5*v(envelope)*(v(tone1)+v(tone2))
+${ac}bdriven  drive_n    0          v = -0.5*v(envelope)*(v(tone1)+v(tone2))
+${ac}venv     envelope   0          dc 0 pwl(0 0 1 0)
+${ac}vtone1   tone1      0          dc 0 sin(0 1 1g)
+${ac}vtone2   tone2      0          dc 0 sin(0 0 1g)
+
+* rf drive for noise runs
+${noise}vin      src        0          dc 0 ac 1
+${noise}esrcp    src_p      0          src 0  0.5
+${noise}esrcn    src_n      0          src 0 -0.5
+
+* source resistors and dc blocks
+rsp      src_p      in_p       50
+rsn      src_n      in_n       50
+cinp     in_p       rf_inp     10p
+cinn     in_n       rf_inn     10p
+
+* loads, noiseless because the receiver's noise is not the filter's
+coutp    rf_outp    out_p      10p
+coutn    rf_outn    out_n      10p
+rloadp   out_p      0          50 noisy=0
+rloadn   out_n      0          50 noisy=0
+
+xdut     rf_inp rf_inn rf_outp rf_outn
++        trim_f4 trim_f3 trim_f2 trim_f1 trim_f0
++        trim_q3 trim_q2 trim_q1 trim_q0
++        iref vcc 0 pesto_loop
+
+.end

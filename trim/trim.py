@@ -1,0 +1,362 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# trim.py: production trim of pesto_loop and its trimmed figures
+# ---------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+HERE              = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+
+import measure                                        # noqa: E402
+import search                                         # noqa: E402
+from measure import MeasureError                      # noqa: E402
+from session import Session, SimulationError, write_spiceinit   # noqa: E402
+
+TARGETS           = {"6g5": 6.5e9, "7g5": 7.5e9, "8g5": 8.5e9}
+S11_BAND          = (6.5e9, 8.5e9)
+SOURCE_OHMS       = 100.0
+F_SOURCES         = ("vtf4", "vtf3", "vtf2", "vtf1", "vtf0")
+Q_SOURCES         = ("vtq3", "vtq2", "vtq1", "vtq0")
+AC_VECTORS        = ("v(out_p)", "v(out_n)", "v(in_p)", "v(in_n)")
+FINAL_SPAN        = 0.5
+FINAL_POINTS      = 501
+NOISE_GAIN_SLACK  = 0.5
+
+# transient timing
+TRIM_EDGE         = (100e-12, 50e-12)
+BIAS_SETTLE       = 10e-9
+RAMP              = 50e-12
+STEPS_PER_PERIOD  = 40
+TRAN_RELTOL       = 1e-4
+SETTLE_SLACK_DB   = 0.5
+
+# compression staircase
+P1DB_LEVELS       = np.arange(-50.0, -17.0, 2.0)
+P1DB_STEP_SETTLE  = 2.5e-9
+P1DB_FIRST_SETTLE = 4.5e-9
+P1DB_STEP_WINDOW  = 1.5e-9
+P1DB_HIGH_S21_DB  = 17.0
+
+# two-tone intercept
+IIP3_LEVEL_DBM    = -45.0
+IIP3_SPACING      = 50e6
+IIP3_SETTLE       = 3e-9
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- environment
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDIG", "SIGNOFF_TEMP",
+             "PDK_ROOT")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"environment lacks {', '.join(missing)}")
+    values = {name: os.environ[name] for name in names}
+    for name in ("SIGNOFF_VDIG", "SIGNOFF_TEMP"):
+        try:
+            values[name] = float(values[name])
+        except ValueError:
+            raise BenchError(f"{name} is not a number: {values[name]!r}") from None
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(values[name]).is_file():
+            raise BenchError(f"{name} names no file: {values[name]}")
+    return values
+
+
+def write_deck(folder, kind, includes):
+    """Fixture deck for kind 'ac' (also transient) or 'noise'."""
+    template = Template((HERE / "fixture.spice").read_text())
+    text = template.substitute(
+        includes="\n".join(f".include {path}" for path in includes),
+        ac="" if kind == "ac" else "*",
+        noise="" if kind == "noise" else "*")
+    path = Path(folder) / f"trim_{kind}.spice"
+    path.write_text(text)
+    return path
+
+
+def trim_levels(fcode, qcode, vdig):
+    """Source name and level of every trim pin, most significant bit first."""
+    levels = []
+    for sources, code, size in ((F_SOURCES, fcode, search.F_CODES),
+                                (Q_SOURCES, qcode, search.Q_CODES)):
+        if not 0 <= code < size:
+            raise BenchError(f"code {code} is outside 0 to {size - 1}")
+        for bit, source in enumerate(sources):
+            high = code >> (len(sources) - 1 - bit) & 1
+            levels.append((source, vdig if high else 0.0))
+    return levels
+
+
+# ---------------------------------------------------------------- device under trim
+
+class LoopBench:
+    """pesto_loop in its fixture, held in one ngspice session."""
+
+    def __init__(self, session, vdig):
+        self.session = session
+        self.vdig = vdig
+        self.codes = None
+        session.command("set wr_singlescale", "set wr_vecnames",
+                        "save " + " ".join(AC_VECTORS))
+
+    def set_codes(self, fcode, qcode):
+        if self.codes == (fcode, qcode):
+            return
+        lines = []
+        for source, level in trim_levels(fcode, qcode, self.vdig):
+            delay, edge = TRIM_EDGE
+            lines.append(f"alter {source} dc = {level:.6g}")
+            lines.append(f"alter @{source}[pulse] = [ 0 {level:.6g} {delay:.6g} {edge:.6g} "
+                         f"{edge:.6g} 1 2 ]")
+        self.session.command(*lines)
+        self.codes = (fcode, qcode)
+
+    def ac(self, fcode, qcode, start, stop, points):
+        self.set_codes(fcode, qcode)
+        path = self.session.run(f"ac lin {points} {start:.9g} {stop:.9g}", AC_VECTORS, "ac.txt")
+        data = measure.read_wrdata(path)
+        return search.Sweep(
+            np.real(measure.column(data, "frequency")),
+            measure.differential_s21(measure.column(data, "v(out_p)"),
+                                     measure.column(data, "v(out_n)")),
+            measure.differential_s11(measure.column(data, "v(in_p)"),
+                                     measure.column(data, "v(in_n)")))
+
+    def transient(self, fcode, qcode, envelope, tones, stop, step):
+        """One transient with a PWL envelope on up to two tones (frequency, amplitude)."""
+        self.set_codes(fcode, qcode)
+        tones = list(tones) + [(tones[0][0], 0.0)] * (2 - len(tones))
+        self.session.alter_vector("venv", "pwl", np.ravel(envelope))
+        for name, (freq, amplitude) in zip(("vtone1", "vtone2"), tones):
+            self.session.alter_vector(name, "sin", (0.0, amplitude, freq))
+        self.session.command(f"option reltol={TRAN_RELTOL:g}")
+        path = self.session.run(f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+                                ("v(out_p)", "v(out_n)"), "tran.txt")
+        data = measure.read_wrdata(path)
+        time = np.real(measure.column(data, "time"))
+        differential = np.real(measure.column(data, "v(out_p)") - measure.column(data, "v(out_n)"))
+        return time, differential
+
+
+# ---------------------------------------------------------------- trimmed figures
+
+def characterize(bench, trimmed):
+    """Wide sweep at the trimmed codes."""
+    target = trimmed.target
+    sweep = bench.ac(trimmed.fcode, trimmed.qcode, target * (1 - FINAL_SPAN),
+                     target * (1 + FINAL_SPAN), FINAL_POINTS)
+    fc, s21_db = measure.peak(sweep.freq, sweep.s21)
+    lower, upper = measure.half_power_edges(sweep.freq, sweep.s21)
+    return {
+        "fc": fc,
+        "s21_db": s21_db,
+        "bw": upper - lower,
+        "s11_db": measure.worst_s11_db(sweep.freq, sweep.s11, *S11_BAND),
+    }
+
+
+def noise_figures(folder, includes, vdig, temp_c, results):
+    """NF at each trimmed centre, from .noise in a session of its own."""
+    deck = write_deck(folder, "noise", includes)
+    figures = {}
+    with Session(deck, folder, "ngspice_noise") as noise:
+        noise.command("set wr_singlescale", "set wr_vecnames")
+        for key, result in results.items():
+            fcode, qcode, fc = result["fcode"], result["qcode"], result["fc"]
+            noise.command(*(f"alter {source} dc = {level:.6g}"
+                            for source, level in trim_levels(fcode, qcode, vdig)))
+            path = noise.run(f"noise v(out_p,out_n) vin lin 1 {fc:.9g} {fc:.9g}",
+                             ("onoise_spectrum", "inoise_spectrum"), "noise.txt")
+            data = measure.read_wrdata(path)
+            frequency = np.real(measure.column(data, "frequency"))
+            if frequency.size != 1 or not math.isclose(frequency[0], fc, rel_tol=1e-6):
+                raise MeasureError(f"noise run at {fc:.6g} Hz returned {frequency}")
+            onoise = measure.column(data, "onoise_spectrum")
+            inoise = measure.column(data, "inoise_spectrum")
+
+            # the noise fixture must show the gain of the AC fixture
+            gain_db = float(measure.to_db(2.0 * onoise / inoise)[0])
+            if abs(gain_db - result["s21_db"]) > NOISE_GAIN_SLACK:
+                raise MeasureError(
+                    f"{key}: the noise run's gain is {gain_db:.2f} dB against S21 of "
+                    f"{result['s21_db']:.2f} dB from AC")
+            figures[key] = measure.noise_figure_from_spectra(onoise, inoise, temp_c, SOURCE_OHMS)
+    return figures
+
+
+def compression(bench, result):
+    """Input P1dB from a transient with stepped input power at the trimmed centre."""
+    fc = result["fc"]
+    settle = math.ceil(P1DB_STEP_SETTLE * fc) / fc
+    window = math.ceil(P1DB_STEP_WINDOW * fc) / fc
+    amplitudes = [measure.open_circuit_peak(level, SOURCE_OHMS) for level in P1DB_LEVELS]
+    step = 1.0 / (fc * STEPS_PER_PERIOD)
+
+    # the first level rises from nothing, so it settles longer
+    envelope = [(0.0, 0.0), (BIAS_SETTLE, 0.0)]
+    windows = []
+    start = BIAS_SETTLE
+    for index, amplitude in enumerate(amplitudes):
+        begin = start + (P1DB_FIRST_SETTLE if index == 0 else settle)
+        stop = begin + window
+        envelope += [(start + RAMP, amplitude), (stop, amplitude)]
+        windows.append((begin, stop))
+        start = stop
+    envelope.append((stop + 2 * step, amplitude))
+
+    time, differential = bench.transient(result["fcode"], result["qcode"], envelope,
+                                         [(fc, 1.0)], stop + 2 * step, step)
+    gains = [float(measure.to_db(2.0 * measure.tone_amplitude(time, differential, fc, *span)
+                                 / amplitude)[0])
+             for span, amplitude in zip(windows, amplitudes)]
+    if abs(gains[0] - result["s21_db"]) > SETTLE_SLACK_DB:
+        raise MeasureError(
+            f"transient gain at {P1DB_LEVELS[0]:g} dBm is {gains[0]:.2f} dB against "
+            f"{result['s21_db']:.2f} dB from AC; the bias has not settled or the step is coarse")
+    return measure.p1db_dbm(P1DB_LEVELS, gains), gains
+
+
+def intercept(bench, result):
+    """IIP3 from two tones IIP3_SPACING apart about the trimmed centre."""
+    low = round((result["fc"] - IIP3_SPACING / 2) / IIP3_SPACING) * IIP3_SPACING
+    high = low + IIP3_SPACING
+    amplitude = measure.open_circuit_peak(IIP3_LEVEL_DBM, SOURCE_OHMS)
+    start = BIAS_SETTLE + IIP3_SETTLE
+    stop = start + 1.0 / IIP3_SPACING
+    step = 1.0 / (high * STEPS_PER_PERIOD)
+    envelope = [(0.0, 0.0), (BIAS_SETTLE, 0.0), (BIAS_SETTLE + RAMP, 1.0), (stop + 2 * step, 1.0)]
+
+    time, differential = bench.transient(result["fcode"], result["qcode"], envelope,
+                                         [(low, amplitude), (high, amplitude)], stop + 2 * step,
+                                         step)
+
+    return measure.two_tone_iip3_dbm(time, differential, low, high, start, stop, IIP3_LEVEL_DBM)
+
+
+def trim_figures(results):
+    figures = {}
+    for key, result in results.items():
+        figures[f"fc_error_{key}_pct"] = 100.0 * (result["fc"] - TARGETS[key]) / TARGETS[key]
+    for key, result in results.items():
+        figures[f"s21_{key}_db"] = result["s21_db"]
+    figures["bw_7g5_ghz"] = results["7g5"]["bw"] / 1e9
+    figures["q_7g5"] = results["7g5"]["fc"] / results["7g5"]["bw"]
+    figures["s11_db"] = max(result["s11_db"] for result in results.values())
+    figures["nf_db"] = max(result["nf_db"] for result in results.values())
+    return figures
+
+
+def p1db_figures(p1db):
+    """Worst of the 15 dB trims, then each case under its own name."""
+    figures = {"p1db_dbm": min(value for key, value in p1db.items() if key in TARGETS)}
+    for key, value in p1db.items():
+        figures[f"p1db_{key}_dbm"] = value
+    return figures
+
+
+# ---------------------------------------------------------------- modes
+
+def run(mode, dut_files, report):
+    env = environment()
+    root = Path.cwd()
+    folder = Path(env["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    if dut_files:
+        top = [Path(path).resolve() for path in dut_files]
+    else:
+        top = [root / "spice" / "pl_core.spice", root / "spice" / "pesto_loop.spice"]
+    for path in top:
+        if not path.is_file():
+            raise BenchError(f"no netlist at {path}")
+    includes = [Path(env["SIGNOFF_HEADER"]).resolve(), Path(env["SIGNOFF_NETLIST"]).resolve()] + top
+    vdig, temp_c = env["SIGNOFF_VDIG"], env["SIGNOFF_TEMP"]
+
+    write_spiceinit(folder, env["PDK_ROOT"])
+    deck = write_deck(folder, "ac", includes)
+
+    cases = {"trim": {key: (TARGETS[key], search.S21_TARGET_DB) for key in TARGETS},
+             "p1db": {**{key: (TARGETS[key], search.S21_TARGET_DB) for key in TARGETS},
+                      "6g5_17db": (TARGETS["6g5"], P1DB_HIGH_S21_DB)},
+             "iip3": {"7g5": (TARGETS["7g5"], search.S21_TARGET_DB)}}[mode]
+
+    results = {}
+    figures = {}
+    with Session(deck, folder, "ngspice_ac") as ac_session:
+        bench = LoopBench(ac_session, vdig)
+        for key, (target, level) in cases.items():
+            report.append(f"--- {key}")
+            trimmed = search.Search(bench, target, s21_target_db=level, trace=report).run()
+            report.append(f"trimmed {key}: f {trimmed.fcode} q {trimmed.qcode} after "
+                          f"{trimmed.rounds} rounds and {trimmed.runs} ac runs")
+            results[key] = {"fcode": trimmed.fcode, "qcode": trimmed.qcode,
+                            **characterize(bench, trimmed)}
+            report.append(f"measured {key}: " + ", ".join(
+                f"{name} {value:.6g}" for name, value in results[key].items()))
+
+        if mode == "p1db":
+            p1db = {}
+            for key, result in results.items():
+                p1db[key], gains = compression(bench, result)
+                report.append(f"p1db {key}: {p1db[key]:.3f} dBm, gains "
+                              + " ".join(f"{gain:.2f}" for gain in gains))
+            figures = p1db_figures(p1db)
+        elif mode == "iip3":
+            value, sides = intercept(bench, results["7g5"])
+            report.append(f"iip3 7g5: low side {sides['low']:.3f}, high side {sides['high']:.3f} dBm")
+            figures = {"iip3_dbm": value}
+        counts = dict(ac_session.counts)
+
+    if mode == "trim":
+        for key, value in noise_figures(folder, includes, vdig, temp_c, results).items():
+            results[key]["nf_db"] = value
+            report.append(f"nf {key}: {value:.3f} dB")
+        figures = trim_figures(results)
+
+    report.append("ngspice runs in the trim session: "
+                  + ", ".join(f"{kind} {count}" for kind, count in sorted(counts.items())))
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Trim pesto_loop and print its trimmed figures.")
+    parser.add_argument("mode", choices=("trim", "p1db", "iip3"))
+    parser.add_argument("--dut", action="append", metavar="FILE",
+                        help="netlist to include in place of spice/pl_core.spice and "
+                             "spice/pesto_loop.spice (repeatable)")
+    args = parser.parse_args(argv)
+
+    report = []
+    try:
+        figures = run(args.mode, args.dut, report)
+    except (BenchError, MeasureError, SimulationError, OSError) as error:
+        report.append(f"failed: {error}")
+        print(f"trim.py: {error}", file=sys.stderr)
+        status = 1
+    else:
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        status = 0
+
+    folder = os.environ.get("SIGNOFF_DIR")
+    if folder and Path(folder).is_dir():
+        (Path(folder) / "trim.log").write_text("\n".join(report) + "\n")
+    if report and status == 0:
+        print(report[-1], file=sys.stderr)
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())
