@@ -8,7 +8,7 @@
 vsp srcp 0 dc 0 pwl(0 0 10n 0 10.02n 40m 10.04n 0)
 vsn srcn 0 dc 0 pwl(0 0 10n 0 10.02n -40m 10.04n 0)
 
-.options method=gear reltol=1e-4
+.options reltol=1e-4
 
 .control
 set num_threads=1

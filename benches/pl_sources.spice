@@ -21,17 +21,19 @@ iref   0      iref   100u
 riref  iref   0      1meg
 
 * trim pins through 1 kohm
-* The pins step from 0 at 100 ps with 50 ps edges in a transient and hold
-* their code level in AC and noise runs.
-vtf4   tf4    0      dc {vdig*bf4} pulse(0 {vdig*bf4} 100p 50p 50p 1 2)
-vtf3   tf3    0      dc {vdig*bf3} pulse(0 {vdig*bf3} 100p 50p 50p 1 2)
-vtf2   tf2    0      dc {vdig*bf2} pulse(0 {vdig*bf2} 100p 50p 50p 1 2)
-vtf1   tf1    0      dc {vdig*bf1} pulse(0 {vdig*bf1} 100p 50p 50p 1 2)
-vtf0   tf0    0      dc {vdig*bf0} pulse(0 {vdig*bf0} 100p 50p 50p 1 2)
-vtq3   tq3    0      dc {vdig*bq3} pulse(0 {vdig*bq3} 100p 50p 50p 1 2)
-vtq2   tq2    0      dc {vdig*bq2} pulse(0 {vdig*bq2} 100p 50p 50p 1 2)
-vtq1   tq1    0      dc {vdig*bq1} pulse(0 {vdig*bq1} 100p 50p 50p 1 2)
-vtq0   tq0    0      dc {vdig*bq0} pulse(0 {vdig*bq0} 100p 50p 50p 1 2)
+* The pins hold their code from the operating point on, as on the tester,
+* because a Q code change takes about 100 ns to settle. With stepped = 1
+* they rise from 0 at 100 ps with 50 ps edges instead.
+.param stepped = 0
+vtf4   tf4    0      dc {vdig*bf4} pulse({vdig*bf4*(1-stepped)} {vdig*bf4} 100p 50p 50p 1 2)
+vtf3   tf3    0      dc {vdig*bf3} pulse({vdig*bf3*(1-stepped)} {vdig*bf3} 100p 50p 50p 1 2)
+vtf2   tf2    0      dc {vdig*bf2} pulse({vdig*bf2*(1-stepped)} {vdig*bf2} 100p 50p 50p 1 2)
+vtf1   tf1    0      dc {vdig*bf1} pulse({vdig*bf1*(1-stepped)} {vdig*bf1} 100p 50p 50p 1 2)
+vtf0   tf0    0      dc {vdig*bf0} pulse({vdig*bf0*(1-stepped)} {vdig*bf0} 100p 50p 50p 1 2)
+vtq3   tq3    0      dc {vdig*bq3} pulse({vdig*bq3*(1-stepped)} {vdig*bq3} 100p 50p 50p 1 2)
+vtq2   tq2    0      dc {vdig*bq2} pulse({vdig*bq2*(1-stepped)} {vdig*bq2} 100p 50p 50p 1 2)
+vtq1   tq1    0      dc {vdig*bq1} pulse({vdig*bq1*(1-stepped)} {vdig*bq1} 100p 50p 50p 1 2)
+vtq0   tq0    0      dc {vdig*bq0} pulse({vdig*bq0*(1-stepped)} {vdig*bq0} 100p 50p 50p 1 2)
 rtf4   tf4    trim_f4 1k
 rtf3   tf3    trim_f3 1k
 rtf2   tf2    trim_f2 1k

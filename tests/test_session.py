@@ -8,7 +8,7 @@ import pytest
 
 from conftest import CASES
 import measure
-from session import Session, SimulationError, write_spiceinit
+from session import Session, SimulationError, first_failure, write_spiceinit
 
 
 def switched_centre(code):
@@ -99,3 +99,28 @@ def test_spiceinit_holds_one_thread_and_kit_models(tmp_path):
     (kit / "osdi" / "r3_cmc.osdi").unlink()
     with pytest.raises(SimulationError, match="missing"):
         write_spiceinit(tmp_path, tmp_path / "kit")
+
+
+# ---------------------------------------------------------------- output screening
+
+def test_singular_matrix_recovered_by_gmin_stepping_passes():
+    output = ["Warning: singular matrix:  check node x.q1#baseBI",
+              "Note: Dynamic gmin stepping completed",
+              "No. of Data Rows : 3"]
+    assert first_failure(output) is None
+
+
+def test_singular_matrix_without_recovery_fails():
+    output = ["Warning: singular matrix:  check node x.q1#baseBI",
+              "No. of Data Rows : 3"]
+    assert first_failure(output) == output[0]
+
+
+def test_recovery_does_not_hide_other_errors():
+    output = ["Note: Dynamic gmin stepping completed",
+              "Error: no such vector v(out_q)"]
+    assert first_failure(output) == output[1]
+
+
+def test_clean_output_passes():
+    assert first_failure(["Reference value :  6.30500e+09", "No. of Data Rows : 3"]) is None

@@ -22,7 +22,7 @@ TRIM_FIGURES = ("fc_error_6g5_pct", "fc_error_7g5_pct", "fc_error_8g5_pct",
 
 # synthetic loop values
 INPUT_OHMS = 120.0
-BLOCK_FARADS = 10e-12
+BLOCK_FARADS = 100e-12
 LIMIT_VOLTS = 20e-3
 
 

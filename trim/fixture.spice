@@ -11,15 +11,17 @@ iref     0          iref       dc 100u
 rref     iref       0          1meg
 
 * trim pins, set by alter
-vtf4     trim_f4_d  0          dc 0 pulse(0 0 100p 50p 50p 1 2)
-vtf3     trim_f3_d  0          dc 0 pulse(0 0 100p 50p 50p 1 2)
-vtf2     trim_f2_d  0          dc 0 pulse(0 0 100p 50p 50p 1 2)
-vtf1     trim_f1_d  0          dc 0 pulse(0 0 100p 50p 50p 1 2)
-vtf0     trim_f0_d  0          dc 0 pulse(0 0 100p 50p 50p 1 2)
-vtq3     trim_q3_d  0          dc 0 pulse(0 0 100p 50p 50p 1 2)
-vtq2     trim_q2_d  0          dc 0 pulse(0 0 100p 50p 50p 1 2)
-vtq1     trim_q1_d  0          dc 0 pulse(0 0 100p 50p 50p 1 2)
-vtq0     trim_q0_d  0          dc 0 pulse(0 0 100p 50p 50p 1 2)
+* The pins hold their code from the operating point on, as on the tester,
+* because a Q code change takes about 100 ns to settle.
+vtf4     trim_f4_d  0          dc 0
+vtf3     trim_f3_d  0          dc 0
+vtf2     trim_f2_d  0          dc 0
+vtf1     trim_f1_d  0          dc 0
+vtf0     trim_f0_d  0          dc 0
+vtq3     trim_q3_d  0          dc 0
+vtq2     trim_q2_d  0          dc 0
+vtq1     trim_q1_d  0          dc 0
+vtq0     trim_q0_d  0          dc 0
 rtf4     trim_f4_d  trim_f4    1k
 rtf3     trim_f3_d  trim_f3    1k
 rtf2     trim_f2_d  trim_f2    1k
@@ -50,12 +52,12 @@ ${noise}esrcn    src_n      0          src 0 -0.5
 * source resistors and dc blocks
 rsp      src_p      in_p       50
 rsn      src_n      in_n       50
-cinp     in_p       rf_inp     10p
-cinn     in_n       rf_inn     10p
+cinp     in_p       rf_inp     100p
+cinn     in_n       rf_inn     100p
 
 * loads, noiseless because the receiver's noise is not the filter's
-coutp    rf_outp    out_p      10p
-coutn    rf_outn    out_n      10p
+coutp    rf_outp    out_p      100p
+coutn    rf_outn    out_n      100p
 rloadp   out_p      0          50 noisy=0
 rloadn   out_n      0          50 noisy=0
 

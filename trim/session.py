@@ -17,6 +17,22 @@ FAILURES = re.compile(
     re.IGNORECASE)
 PROMPT = re.compile(r"^ngspice \d+ -> ")
 
+# A singular matrix met inside gmin or source stepping is recovered when the
+# stepping then completes, so only an unrecovered one voids the command.
+SINGULAR = re.compile(r"singular matrix", re.IGNORECASE)
+RECOVERED = re.compile(r"(gmin|source) stepping completed", re.IGNORECASE)
+
+
+def first_failure(contents):
+    """First line of ngspice output that voids its command, or None."""
+    recovered = any(RECOVERED.search(content) for content in contents)
+    for content in contents:
+        if recovered and SINGULAR.search(content):
+            continue
+        if FAILURES.search(content):
+            return content
+    return None
+
 
 class SimulationError(RuntimeError):
     pass
@@ -123,14 +139,12 @@ class Session:
         self._log.flush()
 
         sent = {line.strip() for line in lines} | {f"echo {marker}"}
-        for line in output:
-            content = PROMPT.sub("", line).strip()
-            if content in sent:
-                continue
-            if FAILURES.search(content):
-                raise SimulationError(
-                    f"ngspice failed on '{'; '.join(lines) or 'loading ' + self.deck.name}': "
-                    f"{content}\n(log in {self.log_path})")
+        contents = [PROMPT.sub("", line).strip() for line in output]
+        failure = first_failure([content for content in contents if content not in sent])
+        if failure is not None:
+            raise SimulationError(
+                f"ngspice failed on '{'; '.join(lines) or 'loading ' + self.deck.name}': "
+                f"{failure}\n(log in {self.log_path})")
         return "".join(output)
 
     def alter(self, device, value, parameter="dc"):

@@ -31,7 +31,6 @@ FINAL_POINTS      = 501
 NOISE_GAIN_SLACK  = 0.5
 
 # transient timing
-TRIM_EDGE         = (100e-12, 50e-12)
 BIAS_SETTLE       = 10e-9
 RAMP              = 50e-12
 STEPS_PER_PERIOD  = 40
@@ -117,10 +116,7 @@ class LoopBench:
             return
         lines = []
         for source, level in trim_levels(fcode, qcode, self.vdig):
-            delay, edge = TRIM_EDGE
             lines.append(f"alter {source} dc = {level:.6g}")
-            lines.append(f"alter @{source}[pulse] = [ 0 {level:.6g} {delay:.6g} {edge:.6g} "
-                         f"{edge:.6g} 1 2 ]")
         self.session.command(*lines)
         self.codes = (fcode, qcode)
 
