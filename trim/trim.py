@@ -38,7 +38,7 @@ TRAN_RELTOL       = 1e-4
 SETTLE_SLACK_DB   = 0.5
 
 # compression staircase
-P1DB_LEVELS       = np.arange(-50.0, -17.0, 2.0)
+P1DB_LEVELS       = np.arange(-50.0, -25.0, 2.0)
 P1DB_STEP_SETTLE  = 2.5e-9
 P1DB_FIRST_SETTLE = 4.5e-9
 P1DB_STEP_WINDOW  = 1.5e-9

@@ -1318,13 +1318,13 @@ C {lab_pin.sym} 200 1100 0 0 {name=l274 lab=mirn}
 C {lab_pin.sym} 240 1130 0 1 {name=l275 lab=vss}
 C {lab_pin.sym} 240 1100 0 1 {name=l276 lab=vss}
 T {----------------------------------------
-feedback tail, three times each switched cell
+feedback tail, twice each switched cell
 ----------------------------------------} 340 1840 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 2100 0 0 {name=M77
 l=0.5u
 w=4.83u
 ng=1
-m=86
+m=57
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1336,7 +1336,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 400 2180 0 0 {name=M78
 l=0.5u
 w=4.83u
 ng=1
-m=86
+m=57
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1344,13 +1344,13 @@ C {lab_pin.sym} 380 2180 0 0 {name=l280 lab=vbn}
 C {lab_pin.sym} 420 2210 0 1 {name=l281 lab=vss}
 C {lab_pin.sym} 420 2180 0 1 {name=l282 lab=vss}
 T {fixed tail
-86 B cells
-2.0 mA at 0.4 V} 340 1990 0 0 0.2 0.2 {}
+57 B cells
+1.3 mA at 0.4 V} 340 1990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 2100 0 0 {name=S27
 l=0.13u
 w=5u
 ng=1
-m=3
+m=2
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1362,7 +1362,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 640 2180 0 0 {name=M79
 l=0.5u
 w=4.68u
 ng=1
-m=3
+m=2
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1373,7 +1373,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 640 2260 0 0 {name=M80
 l=0.5u
 w=4.68u
 ng=1
-m=3
+m=2
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1384,7 +1384,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 640 2340 0 0 {name=M81
 l=0.5u
 w=4.68u
 ng=1
-m=3
+m=2
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1395,7 +1395,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 640 2420 0 0 {name=M82
 l=0.5u
 w=4.68u
 ng=1
-m=3
+m=2
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1406,7 +1406,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 640 2500 0 0 {name=M83
 l=0.5u
 w=4.68u
 ng=1
-m=3
+m=2
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1414,12 +1414,12 @@ C {lab_pin.sym} 620 2500 0 0 {name=l294 lab=vbn}
 C {lab_pin.sym} 660 2530 0 1 {name=l295 lab=vss}
 C {lab_pin.sym} 660 2500 0 1 {name=l296 lab=vss}
 T {bit 0 lower
-3 A cells, 26 uA} 580 1990 0 0 0.2 0.2 {}
+2 A cells, 18 uA} 580 1990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 2100 0 0 {name=S28
 l=0.13u
 w=5u
 ng=1
-m=6
+m=4
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1431,7 +1431,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 880 2180 0 0 {name=M84
 l=0.5u
 w=4.68u
 ng=1
-m=6
+m=4
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1442,7 +1442,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 880 2260 0 0 {name=M85
 l=0.5u
 w=4.68u
 ng=1
-m=6
+m=4
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1453,7 +1453,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 880 2340 0 0 {name=M86
 l=0.5u
 w=4.68u
 ng=1
-m=6
+m=4
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1464,7 +1464,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 880 2420 0 0 {name=M87
 l=0.5u
 w=4.68u
 ng=1
-m=6
+m=4
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1475,7 +1475,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 880 2500 0 0 {name=M88
 l=0.5u
 w=4.68u
 ng=1
-m=6
+m=4
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1483,12 +1483,12 @@ C {lab_pin.sym} 860 2500 0 0 {name=l308 lab=vbn}
 C {lab_pin.sym} 900 2530 0 1 {name=l309 lab=vss}
 C {lab_pin.sym} 900 2500 0 1 {name=l310 lab=vss}
 T {bit 1 lower
-6 A cells, 52 uA} 820 1990 0 0 0.2 0.2 {}
+4 A cells, 35 uA} 820 1990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 2100 0 0 {name=S29
 l=0.13u
 w=5u
 ng=1
-m=12
+m=8
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1500,7 +1500,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1120 2180 0 0 {name=M89
 l=0.5u
 w=4.68u
 ng=1
-m=12
+m=8
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1511,7 +1511,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1120 2260 0 0 {name=M90
 l=0.5u
 w=4.68u
 ng=1
-m=12
+m=8
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1522,7 +1522,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1120 2340 0 0 {name=M91
 l=0.5u
 w=4.68u
 ng=1
-m=12
+m=8
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1533,7 +1533,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1120 2420 0 0 {name=M92
 l=0.5u
 w=4.68u
 ng=1
-m=12
+m=8
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1544,7 +1544,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1120 2500 0 0 {name=M93
 l=0.5u
 w=4.68u
 ng=1
-m=12
+m=8
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1552,12 +1552,12 @@ C {lab_pin.sym} 1100 2500 0 0 {name=l322 lab=vbn}
 C {lab_pin.sym} 1140 2530 0 1 {name=l323 lab=vss}
 C {lab_pin.sym} 1140 2500 0 1 {name=l324 lab=vss}
 T {bit 2 lower
-12 A cells, 105 uA} 1060 1990 0 0 0.2 0.2 {}
+8 A cells, 70 uA} 1060 1990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2100 0 0 {name=S30
 l=0.13u
 w=5u
 ng=1
-m=24
+m=16
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1569,7 +1569,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2180 0 0 {name=M94
 l=0.5u
 w=4.68u
 ng=1
-m=24
+m=16
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1580,7 +1580,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2260 0 0 {name=M95
 l=0.5u
 w=4.68u
 ng=1
-m=24
+m=16
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1591,7 +1591,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2340 0 0 {name=M96
 l=0.5u
 w=4.68u
 ng=1
-m=24
+m=16
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1602,7 +1602,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2420 0 0 {name=M97
 l=0.5u
 w=4.68u
 ng=1
-m=24
+m=16
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1613,7 +1613,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2500 0 0 {name=M98
 l=0.5u
 w=4.68u
 ng=1
-m=24
+m=16
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1621,12 +1621,12 @@ C {lab_pin.sym} 1340 2500 0 0 {name=l336 lab=vbn}
 C {lab_pin.sym} 1380 2530 0 1 {name=l337 lab=vss}
 C {lab_pin.sym} 1380 2500 0 1 {name=l338 lab=vss}
 T {bit 3 lower
-24 A cells, 210 uA} 1300 1990 0 0 0.2 0.2 {}
+16 A cells, 140 uA} 1300 1990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2100 0 0 {name=S31
 l=0.13u
 w=5u
 ng=1
-m=54
+m=36
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1638,7 +1638,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2180 0 0 {name=M99
 l=0.5u
 w=4.68u
 ng=1
-m=54
+m=36
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1649,7 +1649,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2260 0 0 {name=M100
 l=0.5u
 w=4.68u
 ng=1
-m=54
+m=36
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1660,7 +1660,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2340 0 0 {name=M101
 l=0.5u
 w=4.68u
 ng=1
-m=54
+m=36
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1671,7 +1671,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2420 0 0 {name=M102
 l=0.5u
 w=4.68u
 ng=1
-m=54
+m=36
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1682,7 +1682,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2500 0 0 {name=M103
 l=0.5u
 w=4.68u
 ng=1
-m=54
+m=36
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1690,12 +1690,12 @@ C {lab_pin.sym} 1580 2500 0 0 {name=l350 lab=vbn}
 C {lab_pin.sym} 1620 2530 0 1 {name=l351 lab=vss}
 C {lab_pin.sym} 1620 2500 0 1 {name=l352 lab=vss}
 T {bit 4 step
-54 A cells, 472 uA} 1540 1990 0 0 0.2 0.2 {}
+36 A cells, 315 uA} 1540 1990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1840 2100 0 0 {name=S32
 l=0.13u
 w=15u
 ng=1
-m=3
+m=2
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1707,7 +1707,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1840 2180 0 0 {name=S33
 l=0.13u
 w=15u
 ng=1
-m=3
+m=2
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1718,7 +1718,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1840 2260 0 0 {name=M104
 l=0.5u
 w=4.83u
 ng=1
-m=3
+m=2
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1729,7 +1729,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1840 2340 0 0 {name=M105
 l=0.5u
 w=4.83u
 ng=1
-m=3
+m=2
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1737,12 +1737,12 @@ C {lab_pin.sym} 1820 2340 0 0 {name=l360 lab=vbn}
 C {lab_pin.sym} 1860 2370 0 1 {name=l361 lab=vss}
 C {lab_pin.sym} 1860 2340 0 1 {name=l362 lab=vss}
 T {bit 0 upper
-3 B cells, 70 uA} 1780 1990 0 0 0.2 0.2 {}
+2 B cells, 46 uA} 1780 1990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 2100 0 0 {name=S34
 l=0.13u
 w=15u
 ng=1
-m=6
+m=4
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1754,7 +1754,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2080 2180 0 0 {name=S35
 l=0.13u
 w=15u
 ng=1
-m=6
+m=4
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1765,7 +1765,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2080 2260 0 0 {name=M106
 l=0.5u
 w=4.83u
 ng=1
-m=6
+m=4
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1776,7 +1776,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2080 2340 0 0 {name=M107
 l=0.5u
 w=4.83u
 ng=1
-m=6
+m=4
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1784,12 +1784,12 @@ C {lab_pin.sym} 2060 2340 0 0 {name=l370 lab=vbn}
 C {lab_pin.sym} 2100 2370 0 1 {name=l371 lab=vss}
 C {lab_pin.sym} 2100 2340 0 1 {name=l372 lab=vss}
 T {bit 1 upper
-6 B cells, 139 uA} 2020 1990 0 0 0.2 0.2 {}
+4 B cells, 93 uA} 2020 1990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2320 2100 0 0 {name=S36
 l=0.13u
 w=15u
 ng=1
-m=12
+m=8
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1801,7 +1801,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2320 2180 0 0 {name=S37
 l=0.13u
 w=15u
 ng=1
-m=12
+m=8
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1812,7 +1812,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2320 2260 0 0 {name=M108
 l=0.5u
 w=4.83u
 ng=1
-m=12
+m=8
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1823,7 +1823,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2320 2340 0 0 {name=M109
 l=0.5u
 w=4.83u
 ng=1
-m=12
+m=8
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1831,12 +1831,12 @@ C {lab_pin.sym} 2300 2340 0 0 {name=l380 lab=vbn}
 C {lab_pin.sym} 2340 2370 0 1 {name=l381 lab=vss}
 C {lab_pin.sym} 2340 2340 0 1 {name=l382 lab=vss}
 T {bit 2 upper
-12 B cells, 278 uA} 2260 1990 0 0 0.2 0.2 {}
+8 B cells, 186 uA} 2260 1990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2560 2100 0 0 {name=S38
 l=0.13u
 w=15u
 ng=1
-m=24
+m=16
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1848,7 +1848,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2560 2180 0 0 {name=S39
 l=0.13u
 w=15u
 ng=1
-m=24
+m=16
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1859,7 +1859,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2560 2260 0 0 {name=M110
 l=0.5u
 w=4.83u
 ng=1
-m=24
+m=16
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1870,7 +1870,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2560 2340 0 0 {name=M111
 l=0.5u
 w=4.83u
 ng=1
-m=24
+m=16
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -1878,4 +1878,4 @@ C {lab_pin.sym} 2540 2340 0 0 {name=l390 lab=vbn}
 C {lab_pin.sym} 2580 2370 0 1 {name=l391 lab=vss}
 C {lab_pin.sym} 2580 2340 0 1 {name=l392 lab=vss}
 T {bit 3 upper
-24 B cells, 557 uA} 2500 1990 0 0 0.2 0.2 {}
+16 B cells, 371 uA} 2500 1990 0 0 0.2 0.2 {}

@@ -44,18 +44,18 @@ C {lab_pin.sym} -180 100 0 1 {name=l12 lab=vss}
 T {------------------------------------------------------------
 loads R2 and n2 pole
 ------------------------------------------------------------} -420 180 0 0 0.2 0.2 {}
-T {125 ohm: loop gain with the Q PMOS off, 0.25 V drop} -200 220 0 0 0.15 0.15 {}
-C {sg13g2_pr/rsil.sym} -300 280 0 0 {name=R2P w=2e-6 l=30.2e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {96 ohm: top Q code stays below threshold at fast} -200 220 0 0 0.15 0.15 {}
+C {sg13g2_pr/rsil.sym} -300 280 0 0 {name=R2P w=2e-6 l=26.4e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 250 0 0 {name=l13 lab=vcc}
 C {lab_pin.sym} -300 310 0 0 {name=l14 lab=n2p}
-C {sg13g2_pr/rsil.sym} -200 280 0 0 {name=R2N w=2e-6 l=30.2e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} -200 280 0 0 {name=R2N w=2e-6 l=26.4e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 250 0 0 {name=l15 lab=vcc}
 C {lab_pin.sym} -200 310 0 0 {name=l16 lab=n2n}
 T {n2 is the lowest fixed pole, so it carries the largest capacitor} -100 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} -300 400 0 0 {name=CN2P w=20e-6 l=20e-6 model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} -300 400 0 0 {name=CN2P w=21.2e-6 l=21.2e-6 model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} -300 370 0 0 {name=l17 lab=n2p}
 C {lab_pin.sym} -300 430 0 0 {name=l18 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -200 400 0 0 {name=CN2N w=20e-6 l=20e-6 model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} -200 400 0 0 {name=CN2N w=21.2e-6 l=21.2e-6 model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} -200 370 0 0 {name=l19 lab=n2n}
 C {lab_pin.sym} -200 430 0 0 {name=l20 lab=vss}
 
@@ -74,10 +74,10 @@ C {lab_pin.sym} 380 -40 0 0 {name=l26 lab=n2n}
 C {lab_pin.sym} 420 -10 0 1 {name=l27 lab=n3n}
 C {lab_pin.sym} 420 -40 0 1 {name=l28 lab=vss}
 T {C3: pole gm_f/C3 spans the tuning range as I_f moves 9:1} 300 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 200 100 0 0 {name=C3P w=10.1e-6 l=10.1e-6 model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 200 100 0 0 {name=C3P w=10.05e-6 l=10.05e-6 model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 200 70 0 0 {name=l29 lab=n3p}
 C {lab_pin.sym} 200 130 0 0 {name=l30 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 400 100 0 0 {name=C3N w=10.1e-6 l=10.1e-6 model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 400 100 0 0 {name=C3N w=10.05e-6 l=10.05e-6 model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 400 70 0 0 {name=l31 lab=n3n}
 C {lab_pin.sym} 400 130 0 0 {name=l32 lab=vss}
 T {1 pF coupling: 20 ohm at 8 GHz against the 2 kohm base bias} 300 180 0 0 0.15 0.15 {}

@@ -23,19 +23,19 @@ C {iopin.sym} -400 -220 0 1 {name=p12 lab=ftail}
 T {------------------------------------------------------------
 shared loads R1
 ------------------------------------------------------------} -420 -160 0 0 0.2 0.2 {}
-T {100 ohm: sets n1 pole with CN1 and stage gain,
-0.27 V drop at the top code leaves CB VBC near 0} -200 -120 0 0 0.15 0.15 {}
-C {sg13g2_pr/rsil.sym} -300 -80 0 0 {name=R1P w=2e-6 l=27.4e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {150 ohm: with the feedback pair held to low G, gives
+forward gain against loop gain, so S21 of 15 dB comes at Q near 7} -200 -120 0 0 0.15 0.15 {}
+C {sg13g2_pr/rsil.sym} -300 -80 0 0 {name=R1P w=2e-6 l=41.8e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 -110 0 0 {name=l1 lab=vcc}
 C {lab_pin.sym} -300 -50 0 0 {name=l2 lab=n1p}
-C {sg13g2_pr/rsil.sym} -200 -80 0 0 {name=R1N w=2e-6 l=27.4e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} -200 -80 0 0 {name=R1N w=2e-6 l=41.8e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 -110 0 0 {name=l3 lab=vcc}
 C {lab_pin.sym} -200 -50 0 0 {name=l4 lab=n1n}
 T {n1 pole near 2x the n2 pole, with device and wire capacitance} -100 -20 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} -300 20 0 0 {name=CN1P w=12.8e-6 l=12.8e-6 model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} -300 20 0 0 {name=CN1P w=9.9e-6 l=9.9e-6 model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} -300 -10 0 0 {name=l5 lab=n1p}
 C {lab_pin.sym} -300 50 0 0 {name=l6 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -200 20 0 0 {name=CN1N w=12.8e-6 l=12.8e-6 model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} -200 20 0 0 {name=CN1N w=9.9e-6 l=9.9e-6 model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} -200 -10 0 0 {name=l7 lab=n1n}
 C {lab_pin.sym} -200 50 0 0 {name=l8 lab=vss}
 
@@ -80,7 +80,7 @@ C {lab_pin.sym} 420 -90 0 1 {name=l29 lab=n1n}
 C {lab_pin.sym} 380 -60 0 0 {name=l30 lab=fbn}
 C {lab_pin.sym} 420 -30 0 1 {name=l31 lab=efn[1:0]}
 C {lab_pin.sym} 420 -60 0 1 {name=l32 lab=vss}
-T {24 ohm a unit: linear range for P1dB, sized at the low code} 300 20 0 0 0.15 0.15 {}
+T {48 ohm a unit: low G_fb for gain against Q, and linear range for P1dB} 300 20 0 0 0.15 0.15 {}
 C {sg13g2_pr/rsil.sym} 200 60 0 0 {name=RDP[1:0] w=2e-6 l=5.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 30 0 0 {name=l33 lab=efp[1:0]}
 C {lab_pin.sym} 200 90 0 0 {name=l34 lab=ftail}

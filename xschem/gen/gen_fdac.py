@@ -10,7 +10,7 @@ SWA = '5u'                 # single switch per A cell, 0.5 um per uA
 SWB = '15u'                # each switch of a series pair per B cell, 0.6 um per uA
 WM = '40u'                 # follower mirror, 0.8 mA at about 0.15 V overdrive
 WP = '80u'                 # PMOS turn-around, 0.8 mA
-MTAIL = 86                 # always-on tail in B cells
+MTAIL = 57                 # always-on tail in B cells
 
 PITCH = 80
 COL = 240
@@ -90,7 +90,7 @@ def build(path):
     side(sh, 400, y + 1100, 'dacn', 1, 'follower sink, negative side')
     mirror(sh, -200, 800, 'dacp', 'ifp')
     mirror(sh, -200, 1100, 'dacn', 'ifn')
-    side(sh, 400, y + 2200, 'itail', 3, 'feedback tail, three times each switched cell')
+    side(sh, 400, y + 2200, 'itail', 2, 'feedback tail, twice each switched cell')
     sh.write(path, "pl_fdac.sch: frequency DAC for the feedback path")
 
 
