@@ -33,16 +33,19 @@ rtq1     trim_q1_d  trim_q1    1k
 rtq0     trim_q0_d  trim_q0    1k
 
 * rf drive for ac and transient runs
-* The AC sources carry the small signal. The behavioural sources in series
-* are zero at DC and in AC, and give the transient its stepped envelope
-* times one or two tones.
-${ac}vinp     src_p      drive_p    dc 0 ac 0.5
-${ac}vinn     src_n      drive_n    dc 0 ac 0.5 180
-${ac}bdrivep  drive_p    0          v = 0.5*v(envelope)*(v(tone1)+v(tone2))
-${ac}bdriven  drive_n    0          v = -0.5*v(envelope)*(v(tone1)+v(tone2))
-${ac}venv     envelope   0          dc 0 pwl(0 0 1 0)
-${ac}vtone1   tone1      0          dc 0 sin(0 1 1g)
-${ac}vtone2   tone2      0          dc 0 sin(0 0 1g)
+* The AC sources carry the small signal. In the transient deck the
+* behavioural sources in series give the stepped envelope times one or
+* two tones. They stay out of the AC deck, where they stalled the
+* operating point at fast.
+${rf}vinp     src_p      drive_p    dc 0 ac 0.5
+${rf}vinn     src_n      drive_n    dc 0 ac 0.5 180
+${small}vdrivep  drive_p    0          dc 0
+${small}vdriven  drive_n    0          dc 0
+${tran}bdrivep  drive_p    0          v = 0.5*v(envelope)*(v(tone1)+v(tone2))
+${tran}bdriven  drive_n    0          v = -0.5*v(envelope)*(v(tone1)+v(tone2))
+${tran}venv     envelope   0          dc 0 pwl(0 0 1 0)
+${tran}vtone1   tone1      0          dc 0 sin(0 1 1g)
+${tran}vtone2   tone2      0          dc 0 sin(0 0 1g)
 
 * rf drive for noise runs
 ${noise}vin      src        0          dc 0 ac 1

@@ -31,17 +31,17 @@ FINAL_POINTS      = 501
 NOISE_GAIN_SLACK  = 0.5
 
 # transient timing
-BIAS_SETTLE       = 10e-9
+BIAS_SETTLE       = 2e-9
 RAMP              = 50e-12
 STEPS_PER_PERIOD  = 40
 TRAN_RELTOL       = 1e-4
 SETTLE_SLACK_DB   = 0.5
 
 # compression staircase
-P1DB_LEVELS       = np.arange(-50.0, -25.0, 2.0)
-P1DB_STEP_SETTLE  = 2.5e-9
-P1DB_FIRST_SETTLE = 4.5e-9
-P1DB_STEP_WINDOW  = 1.5e-9
+P1DB_LEVELS       = np.arange(-48.0, -27.0, 2.0)
+P1DB_STEP_SETTLE  = 2e-9
+P1DB_FIRST_SETTLE = 3e-9
+P1DB_STEP_WINDOW  = 1e-9
 P1DB_HIGH_S21_DB  = 17.0
 
 # two-tone intercept
@@ -75,11 +75,13 @@ def environment():
 
 
 def write_deck(folder, kind, includes):
-    """Fixture deck for kind 'ac' (also transient) or 'noise'."""
+    """Fixture deck for kind 'ac', 'tran' or 'noise'."""
     template = Template((HERE / "fixture.spice").read_text())
     text = template.substitute(
         includes="\n".join(f".include {path}" for path in includes),
-        ac="" if kind == "ac" else "*",
+        rf="" if kind in ("ac", "tran") else "*",
+        small="" if kind == "ac" else "*",
+        tran="" if kind == "tran" else "*",
         noise="" if kind == "noise" else "*")
     path = Path(folder) / f"trim_{kind}.spice"
     path.write_text(text)
@@ -302,18 +304,25 @@ def run(mode, dut_files, report):
             report.append(f"measured {key}: " + ", ".join(
                 f"{name} {value:.6g}" for name, value in results[key].items()))
 
-        if mode == "p1db":
-            p1db = {}
-            for key, result in results.items():
-                p1db[key], gains = compression(bench, result)
-                report.append(f"p1db {key}: {p1db[key]:.3f} dBm, gains "
-                              + " ".join(f"{gain:.2f}" for gain in gains))
-            figures = p1db_figures(p1db)
-        elif mode == "iip3":
-            value, sides = intercept(bench, results["7g5"])
-            report.append(f"iip3 7g5: low side {sides['low']:.3f}, high side {sides['high']:.3f} dBm")
-            figures = {"iip3_dbm": value}
         counts = dict(ac_session.counts)
+
+    if mode in ("p1db", "iip3"):
+        with Session(write_deck(folder, "tran", includes), folder, "ngspice_tran") as tran_session:
+            bench = LoopBench(tran_session, vdig)
+            if mode == "p1db":
+                p1db = {}
+                for key, result in results.items():
+                    p1db[key], gains = compression(bench, result)
+                    report.append(f"p1db {key}: {p1db[key]:.3f} dBm, gains "
+                                  + " ".join(f"{gain:.2f}" for gain in gains))
+                figures = p1db_figures(p1db)
+            else:
+                value, sides = intercept(bench, results["7g5"])
+                report.append(f"iip3 7g5: low side {sides['low']:.3f}, high side "
+                              f"{sides['high']:.3f} dBm")
+                figures = {"iip3_dbm": value}
+            for kind, count in tran_session.counts.items():
+                counts[kind] = counts.get(kind, 0) + count
 
     if mode == "trim":
         for key, value in noise_figures(folder, includes, vdig, temp_c, results).items():
