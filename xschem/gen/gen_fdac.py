@@ -1,3 +1,7 @@
+# ------------------------------------------------------------
+# gen_fdac.py: generates pl_fdac.sch, the frequency DAC
+# ------------------------------------------------------------
+
 import sys
 from sch import Sheet
 
@@ -67,7 +71,7 @@ def mirror(sh, x, y, dac, out):
 
 
 def build(path):
-    sh = Sheet()
+    sh = Sheet('xschem/gen/gen_fdac.py')
     for kind, name in [('iopin', 'vcc'), ('iopin', 'vss'), ('ipin', 'trim_f4'), ('ipin', 'trim_f3'),
                        ('ipin', 'trim_f2'), ('ipin', 'trim_f1'), ('ipin', 'trim_f0'), ('ipin', 'vbn'),
                        ('opin', 'ifp'), ('opin', 'ifn'), ('opin', 'itail')]:

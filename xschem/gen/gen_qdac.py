@@ -1,3 +1,7 @@
+# ------------------------------------------------------------
+# gen_qdac.py: generates pl_qdac.sch, the Q DAC
+# ------------------------------------------------------------
+
 import sys
 from sch import Sheet
 
@@ -27,7 +31,7 @@ def cell(sh, x, y, top, gates, m, swidth, tag):
 
 
 def build(path, rlen='156u'):
-    sh = Sheet()
+    sh = Sheet('xschem/gen/gen_qdac.py')
     for kind, name in [('iopin', 'vcc'), ('iopin', 'vss'), ('ipin', 'trim_q3'), ('ipin', 'trim_q2'),
                        ('ipin', 'trim_q1'), ('ipin', 'trim_q0'), ('ipin', 'vbn'), ('opin', 'vq')]:
         sh.port(kind, name, -400, -200 + 40 * sh.nport)
