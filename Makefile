@@ -9,9 +9,13 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON     ?= python3
 
-.PHONY: all netlist test trim signoff tune-sweep clean
+.PHONY: all setup netlist test trim signoff tune-sweep clean
 
 all: netlist
+
+# ------------------------------------------------------------ setup
+setup:
+	$(PYTHON) -m pip install -q --no-cache-dir numpy pytest
 
 # ------------------------------------------------------------ netlists
 # xschem exits 0 even when it writes nothing, so each netlist is checked
@@ -26,11 +30,11 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || (echo "netlist of $* has no subckt" && rm -f $@ && exit 1)
 
 # ------------------------------------------------------------ tests
-test: netlist
+test: setup netlist
 	$(PYTHON) -m pytest -q tests
 
 # ------------------------------------------------------------ main job
-trim: netlist
+trim: setup netlist
 	signoff sim signoff/pesto_loop.toml trim --corner tt
 
 # ------------------------------------------------------------ sign-off
@@ -43,10 +47,13 @@ signoff: netlist
 	done
 
 # ------------------------------------------------------------ tune curve
-# Records every frequency code's centre frequency at tt in doc/tune_tt.csv.
+# Records every frequency code's centre frequency at tt in doc/tune_tt.csv
+# and plots it in doc/tune_tt.png.
 tune-sweep: netlist
 	signoff sim signoff/pesto_loop.toml tunesweep --corner tt | tee build/tune_sweep.log
 	$(PYTHON) benches/tune_record.py build/signoff/pesto_loop.sim.tunesweep/spec/tunesweep/tt/run.log doc/tune_tt.csv
+	$(PYTHON) -m pip install -q --no-cache-dir matplotlib
+	$(PYTHON) doc/plot_tune.py doc/tune_tt.csv doc/tune_tt.png
 
 clean:
 	rm -rf build

@@ -38,7 +38,7 @@ TRAN_RELTOL       = 1e-4
 SETTLE_SLACK_DB   = 0.5
 
 # compression staircase
-P1DB_LEVELS       = np.arange(-48.0, -27.0, 2.0)
+P1DB_LEVELS       = np.arange(-57.0, -26.0, 3.0)
 P1DB_STEP_SETTLE  = 2e-9
 P1DB_FIRST_SETTLE = 3e-9
 P1DB_STEP_WINDOW  = 1e-9
