@@ -69,4 +69,5 @@ xdut     rf_inp rf_inn rf_outp rf_outn
 +        trim_q3 trim_q2 trim_q1 trim_q0
 +        iref vcc 0 pesto_loop
 
+
 .end

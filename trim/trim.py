@@ -275,7 +275,8 @@ def run(mode, dut_files, report):
     if dut_files:
         top = [Path(path).resolve() for path in dut_files]
     else:
-        top = [root / "spice" / "pl_core.spice", root / "spice" / "pesto_loop.spice"]
+        top = [root / "spice" / "pl_core.spice", root / "spice" / "pesto_loop.spice",
+               root / "benches" / "pl_guess.spice"]
     for path in top:
         if not path.is_file():
             raise BenchError(f"no netlist at {path}")
