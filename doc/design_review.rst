@@ -11,15 +11,17 @@ pesto-loop design review
 
 pesto-loop is an inductorless active recursive bandpass filter for 6.5 to 8.5 GHz in IHP SG13G2.
 The common-base input pair (8 npn13G2 units a side) and the feedback pair (2 units a side, with
-24 ohm of rsil per unit emitter) share the 100 ohm R1 loads at n1. pl_gain drives n2 through R2 of
-110 ohm, and its tail stays at 4 mA at every code. The third pole of the loop sits at the emitters
-of the feedback followers (2 units a side), each loaded by a MIM capacitor C3 of about 175 fF.
+48 ohm of rsil per unit emitter) share the 150 ohm R1 loads at n1. pl_gain drives n2 through R2 of
+96 ohm, and its tail stays at 4 mA at every code. The third pole of the loop sits at the emitters
+of the feedback followers (2 units a side), each loaded by a MIM capacitor C3 of about 150 fF and
+the 23 fF drain of the DAC mirror.
 
-pl_fdac tunes that pole through the followers' current, from 90 uA to 785 uA a side. The feedback
-tail rises with the code, at 2.0 mA plus three times the followers' increase. pl_fdac has two
-segments, and trim_f4 gates extra cells in series with each lower bit, so the steps are larger in
-the upper half of the code range. pl_qdac is a plain gate-voltage DAC for the Q devices (one
-sg13_hv_pmos of w=60u l=0.45u across n2), and iref is a constant current.
+pl_fdac tunes that pole through the followers' current, from 79 uA to about 710 uA a side, through
+a PMOS turn-around and an NMOS mirror a side. The feedback tail rises with the code, at 1.33 mA
+plus twice the followers' increase. pl_fdac has two segments, and trim_f4 gates extra cells in
+series with each lower bit, so the steps are larger in the upper half of the code range. pl_qdac
+is a plain gate-voltage DAC for the Q device (one sg13_hv_pmos of w=60u l=0.45u across n2), and
+iref is a constant current.
 
 The plan was reviewed against the specification before any circuit work, by reading and by hand
 calculation with the kit's model cards, and again after each revision. Every finding came with a
@@ -36,23 +38,23 @@ case threatens, or says that the fault only wastes work.
    :header: "Case", "Failing case", "Severity", "Fix", "Covered by"
    :widths: 5, 33, 14, 28, 20
 
-   "R1", "At tt a loop with two RC nodes and almost no device delay acts as a lowpass with Q near 1.5, so S21 peaks below 0 dB.", "bw_7g5, s21 rows, fc_error rows", "A third pole at the MIM-loaded emitters of the feedback followers.", "loopgain at every corner and passband at tt (RESULT_R1)"
-   "R2", "Moving only the n2 pole with a tracked PMOS reaches 1.21:1 of the 1.71:1 span that the corners need.", "tune_low, tune_high, fc_error_6g5, fc_error_8g5", "The n3 pole moves with the followers' current, which spans 8.7:1.", "tune at every corner and make tune-sweep at tt (RESULT_R2)"
+   "R1", "At tt a loop with two RC nodes and almost no device delay acts as a lowpass with Q near 1.5, so S21 peaks below 0 dB.", "bw_7g5, s21 rows, fc_error rows", "A third pole at the MIM-loaded emitters of the feedback followers.", "loopgain at every corner and passband at tt (fc 7.31 GHz at code 16 at tt, and 0.82 to 0.95 of threshold at Q code 15)"
+   "R2", "Moving only the n2 pole with a tracked PMOS reaches 1.21:1 of the 1.71:1 span that the corners need.", "tune_low, tune_high, fc_error_6g5, fc_error_8g5", "The n3 pole moves with the followers' current, which spans 8.7:1.", "tune at every corner and make tune-sweep at tt (5.05 to 8.81 GHz at slow, 5.36 to 9.56 GHz at tt, 5.86 to 10.58 GHz at fast)"
    "R3", "Once each unit's emitter resistance and high injection are counted, T0 tops out near 5.1 at tt and 3.3 at slow.", "s21 rows, bw_7g5, tune_high at slow", "8 CB, 2 degenerated feedback and 4 pl_gain units a side, with T0 budgeted from the VBIC unit.", "loopgain T0 at Q code 15 and the s21 rows of trim"
    "R4", "A PTAT reference over rsil spreads T0 at code 31 from 3.7 at slow to 8.3 at fast.", "kick at fast, bw_7g5 at slow, tune rows", "iref is constant, and the stage gains rest on rsil ratios.", "loopgain T0 over corners, kick and the bw_7g5 row of trim"
-   "R5", "Base and emitter resistance noise of the feedback pair, with pl_gain's noise referred through n1, puts NF at 12.2 to 13.2 dB.", "nf", "Degenerated 2-unit feedback pair, with the loop gain carried by pl_gain.", "nf row of trim at every corner (RESULT_R5)"
-   "R6", "The feedback pair compresses at -37.8 dBm at the 6.5 GHz code with S21 at 15 dB, and earlier at 17 dB.", "p1db", "24 ohm of rsil per feedback unit emitter, with the lost loop gain recovered in pl_gain.", "p1db at every corner (RESULT_R6)"
+   "R5", "Base and emitter resistance noise of the feedback pair, with pl_gain's noise referred through n1, puts NF at 12.2 to 13.2 dB.", "nf", "Degenerated 2-unit feedback pair, with the loop gain carried by pl_gain.", "nf row of trim at every corner (NF 11.9 to 12.5 dB, missed at tt and fast)"
+   "R6", "The feedback pair compresses at -37.8 dBm at the 6.5 GHz code with S21 at 15 dB, and earlier at 17 dB.", "p1db", "24 ohm of rsil per feedback unit emitter, with the lost loop gain recovered in pl_gain.", "p1db at every corner (P1dB -40 to -42 dBm, missed)"
    "R7", "At 38.7 mS of feedback transconductance, 15 dB of S21 needs Q 15 and leaves 0.50 GHz of bandwidth.", "bw_7g5", "The feedback transconductance at the 7.5 GHz code lies between 11 and 29 mS a side.", "bw_7g5 and s21_7g5 rows of trim"
    "R8", "With T0 5% low, S21 read at the target rises and then falls with Q, so the re-centred part lands at 18.6 dB and Q 13.", "s21 rows, bw_7g5", "The Q code is searched on the peak S21 with the frequency code re-centred, alternating until neither changes.", "unit tests of the trim search with a synthetic resonator, and trim"
    "R9", "About 60 ngspice runs per trim over 33 trims, plus model reruns, take about 75 core-minutes.", "wastes work", "Trim searches reuse one ngspice session where the bench allows, and each configuration's time is recorded.", "recorded CI time per configuration"
    "R10", "The ladder resistor is capped near 59 ohm by its DC drop, so the poles sit 8.7:1 apart and the threshold rises to 24 or more.", "s21 rows, bw_7g5, tune_high, fc_error rows", "Ladders and the split feedback pair are dropped in favour of the follower pole.", "loopgain thresholds at codes 0, 15 and 31"
    "R11", "Each ladder pulls n1 to about 23 ohm at the centre, so the referred noise of pl_gain lifts NF to about 15 dB.", "nf", "Nothing loads n1 at the centre frequency.", "nf row of trim at every corner"
    "R12", "Feedback halves near 1 mA lose 8 to 9% of their fundamental at -36 dBm, which puts P1dB near -39 dBm.", "p1db", "One degenerated feedback pair, and every loop-gain transconductor keeps I_tail/G at or above 140 mV at fast.", "p1db at every corner"
-   "R13", "Code spread times corner spread reaches 1.78:1 against a Q window of 1.61:1.", "kick at fast, bw_7g5 and s21_8g5 at slow", "The product of the two spreads is budgeted within 1.5:1, and no Q reference falls to zero at an end code.", "loopgain at end codes and Q codes 0 and 15, kick and bw_7g5 (RESULT_R13)"
+   "R13", "Code spread times corner spread reaches 1.78:1 against a Q window of 1.61:1.", "kick at fast, bw_7g5 and s21_8g5 at slow", "The product of the two spreads is budgeted within 1.5:1, and no Q reference falls to zero at an end code.", "loopgain at end codes and Q codes 0 and 15, kick and bw_7g5 (fc 7.31 GHz at code 16 at tt, and 0.82 to 0.95 of threshold at Q code 153)"
    "R14", "A model weighted by current, with tables every fourth code, misses the bent bottom of the tune curve by 4.0% at slow.", "model_fc", "The model fits G(I) per corner, with tables at codes 0 to 7 and every second code above.", "model bench and the planted pl_fdac fault, both still to come"
    "R15", "A 50 ohm section at the feedback bases loads n2, so the n2 and n3 poles stay 9:1 apart or more.", "tune rows, fc_error rows, s21 rows, bw_7g5", "The third pole sits at an active node, the followers' emitters.", "loopgain thresholds and tune"
    "R16", "At code 31 at slow a triode PMOS needs W/L near 527, and its own capacitance holds the span to about 1.19:1.", "tune rows, fc_error_6g5, fc_error_8g5", "The poles move through the followers' current, and the PMOS sets only Q.", "tune at every corner and make tune-sweep at tt"
-   "R17", "Scaling pl_gain's current drops its gain from 5.85 to 4.02 across the codes, so the loop gain spreads 2.18:1 at slow.", "kick at fast, bw_7g5 and s21_8g5 at slow", "pl_gain's tail stays at 4 mA, and the code moves only the followers and the feedback tail.", "loopgain spread over codes and corners, kick and bw_7g5 (RESULT_R17)"
+   "R17", "Scaling pl_gain's current drops its gain from 5.85 to 4.02 across the codes, so the loop gain spreads 2.18:1 at slow.", "kick at fast, bw_7g5 and s21_8g5 at slow", "pl_gain's tail stays at 4 mA, and the code moves only the followers and the feedback tail.", "loopgain spread over codes and corners, kick and bw_7g5 (fc 7.31 GHz at code 16 at tt, and 0.82 to 0.95 of threshold at Q code 157)"
    "R18", "A replica at fixed current gives the same vq at every code, so the PMOS drop matched at one end is wrong at the other.", "tune rows, s21 rows, bw_7g5", "No load is held by a replica, and pl_qdac sets the PMOS gate voltage directly.", "passband and tune"
    "R19", "With n1 as a phase pole its impedance falls to about 40 ohm at the centre, and NF reaches 12.9 dB.", "nf", "n1's pole stays at or above the centre frequency, and its impedance is counted in the noise budget.", "nf row of trim at every corner"
 
@@ -66,10 +68,10 @@ taken from the first-cut measurements.
    :header: "Case", "Failing case", "Severity", "Fix", "Covered by", "Status"
    :widths: 5, 30, 14, 27, 12, 12
 
-   "S1", "The sign-off corners pair rsil's process spread with temperature so that the two cancel, and a typical part may miss 8.5 GHz at 85 C or 6.5 GHz at -40 C.", "tune_low, tune_high, fc_error_6g5, fc_error_8g5", "Tune and trim are run at -40 C and 85 C on each process set.", "COVER_S1", "STATUS_S1"
-   "S2", "Raising the followers' current together with C3 holds the n3 pole but leaves their distortion unchanged, so P1dB stays near -43 dBm.", "p1db", "None in the followers, because their distortion follows the pole they set. The fallback of the architecture, section 1, stands if p1db misses.", "COVER_S2", "STATUS_S2"
-   "S3", "A directly driven linear 5-bit DAC makes its largest relative step at code 0, so a 1.8:1 span pushes that step above 3%.", "fc_error rows", "pl_fdac has two segments, and trim_f4 gates extra cells in series with each lower bit.", "COVER_S3", "STATUS_S3"
-   "S4", "The threshold falls and then rises across the codes, so a feedback tail scaled with the followers' current widens the loop-gain spread.", "kick at fast, bw_7g5 and s21 rows at slow", "The tail is offset by a fixed 2.0 mA, and the spread is measured at codes 0, 15 and 31.", "COVER_S4", "STATUS_S4"
+   "S1", "The sign-off corners pair rsil's process spread with temperature so that the two cancel, and a typical part may miss 8.5 GHz at 85 C or 6.5 GHz at -40 C.", "tune_low, tune_high, fc_error_6g5, fc_error_8g5", "Tune and trim are run at -40 C and 85 C on each process set.", "tune at -40 C and 85 C on each process set (own stretch rows)", "holds and is open: code 0 is at 7.95 GHz at fast and -40 C, code 31 at 6.95 GHz at slow and 85 C"
+   "S2", "Raising the followers' current together with C3 holds the n3 pole but leaves their distortion unchanged, so P1dB stays near -43 dBm.", "p1db", "None in the followers, because their distortion follows the pole they set. The fallback of the architecture, section 1, stands if p1db misses.", "p1db at every corner", "holds and is open: -40 to -42 dBm, and a third-stage trial reached only -38.5 dBm"
+   "S3", "A directly driven linear 5-bit DAC makes its largest relative step at code 0, so a 1.8:1 span pushes that step above 3%.", "fc_error rows", "pl_fdac has two segments, and trim_f4 gates extra cells in series with each lower bit.", "make tune-sweep at tt and the tunesweep bench at every corner", "partly fixed and open: the largest step is 3.3 to 3.6%"
+   "S4", "The threshold falls and then rises across the codes, so a feedback tail scaled with the followers' current widens the loop-gain spread.", "kick at fast, bw_7g5 and s21 rows at slow", "The tail has a fixed offset of 1.33 mA and rises with the code, and the spread is measured at codes 0, 15 and 31.", "loopgain at codes 0, 15 and 31 at every corner", "fixed: with the tail rising with the code, the spread over codes is 1.2:1 at each corner, within the 1.5:1 budget"
 
 4 Coverage
 ==========
@@ -98,7 +100,9 @@ which gate nothing. Table 3 lists each cover and whether it exists in the first 
    "planted swapped cross-coupling in pl_core, caught by passband", "tt", "exists"
    "model bench and the SystemVerilog model", "tt, slow, fast", "still to come"
    "layout and extraction of pl_input, pl_gain and pl_qctl", "tt, slow, fast", "still to come"
-   "trimmed rows closed over mismatch seeds", "tt, slow, fast", "still to come"
+   "trim over 10 fixed mismatch seeds a corner", "tt, slow, fast", "exists"
+   "settle, trim pins stepped with real edges", "tt, slow, fast", "exists"
+   "tune at -40 C and 85 C on each process set", "tt, slow, fast", "exists"
    "planted pl_fdac fault and planted layout fault", "tt, slow, fast", "still to come"
 
 The rows that the specification judges on the extracted layout are measured on the schematic only

@@ -16,7 +16,7 @@ and each names the bench or run that made it.
 The scheme of the architecture, section 1 (a third pole at the MIM-loaded
 emitters of the feedback followers, moved by their current) was built
 first and judged by the criteria of that section. Table 1 gives the
-figures of the sign-off run recorded in the README. The scheme meets the
+figures of the sign-off runs of the current design on the schematic. The scheme meets the
 span, the threshold and the spread. It misses the largest step, NF and
 P1dB, so its acceptance is still open.
 
@@ -24,12 +24,12 @@ P1dB, so its acceptance is still open.
    :header: "Criterion", "Needed", "Measured", "Bench"
    :widths: 30, 14, 26, 30
 
-   "span of fc over the codes, tt", "1.8:1", "SPAN_TT", "tunesweep"
-   "largest step, tt", "below 3%", "STEP_TT", "tunesweep"
-   "top Q code below threshold", "every code and corner", "MARGIN_MAX at fast", "loopgain"
-   "loop-gain spread, codes and corners", "within 1.5:1", "SPREAD_ALL", "loopgain"
-   "NF, tt", "11.5 dB", "NF_TT", "trim"
-   "P1dB, tt", "-35 dBm", "P1DB_TT", "p1db"
+   "span of fc over the codes, tt", "1.8:1", "1.78:1 (5.36 to 9.56 GHz)", "tunesweep"
+   "largest step, tt", "below 3%", "3.55%", "tunesweep"
+   "top Q code below threshold", "every code and corner", "0.95 at fast", "loopgain"
+   "loop-gain spread, codes and corners", "within 1.5:1", "0.68 to 0.95, or 1.39:1", "loopgain"
+   "NF, tt", "11.5 dB", "12.33 dB", "trim"
+   "P1dB, tt", "-35 dBm", "-41.6 dBm", "p1db"
 
 The fallback of the same section (a third gain stage in place of the
 followers) was tried once in a transistor-level exploration outside the
@@ -88,7 +88,7 @@ bottom and 0.17 at the top. The law was re-fitted to the measured curve
 two-segment law cannot follow that curve with every step below 3% over a
 1.75:1 span, and a search over a four-segment law (cells gated by
 trim_f3 as well) gained only 0.1 percentage point, so it was not built.
-The largest step is STEP_TT at tt.
+The largest step is 3.55% at tt.
 
 6 Top Q code above threshold
 ============================
@@ -96,8 +96,8 @@ The largest step is STEP_TT at tt.
 After R1 and the feedback degeneration were raised (section 7), the
 loop-gain bench gave 1.04 of threshold at tt and 1.06 at fast at the top
 Q code, so the loop would oscillate there. R2 was lowered from 110 to
-96 ohm, with CN2 raised to keep the n2 pole, which gives MARGIN_MAX at
-fast and MARGIN_MIN_SLOW at slow.
+96 ohm, with CN2 raised to keep the n2 pole, which gives 0.95 at
+fast and 0.68 of threshold at slow.
 
 7 Noise figure above 12 dB
 ==========================
@@ -110,7 +110,7 @@ feedback degeneration (1.3) and the follower mirrors (1.3). R1 was
 raised to 150 ohm and the degeneration to 48 ohm a unit, with the
 feedback tail scaled by two thirds, which lowers G_fb and with it every
 share that reaches n1 through it. That gave a noise factor near 17. The
-trimmed NF is now NF_WORST worst over the corners, so the row stays
+trimmed NF is now 12.52 dB worst over the corners, so the row stays
 pending. The CB pair's share is about twice what the architecture,
 section 4.5, assumed.
 
@@ -124,7 +124,7 @@ swing reaches about 1 VT, which costs about 12% of their fundamental
 against the 4% that a Q near 9 allows. This confirms the later review's
 case that scaling the followers' current with C3 cannot help. The change
 of section 7 lowers Q at 15 dB of S21 to about 7, which gained about
-1 dB. P1dB is now P1DB_WORST worst over the corners, so the row stays
+1 dB. P1dB is now -41.6 dBm worst over the corners, so the row stays
 pending.
 
 9 Code changes in transient benches

@@ -16,30 +16,12 @@ WM = '40u'                 # follower mirror, 0.8 mA at about 0.15 V overdrive
 WP = '80u'                 # PMOS turn-around, 0.8 mA
 MTAIL = 57                 # always-on tail in B cells
 
-PITCH = 80
 COL = 240
 
 
 def cell(sh, x, y, out, gates, kind, m, tag):
-    """Switches from the top, then the stack; returns the bottom y."""
-    w, n = (WA, NA) if kind == 'A' else (WB, NB)
-    swidth = SWA if kind == 'A' else SWB
-    yy = y
-    top = out
-    for k, g in enumerate(gates):
-        sh.device('sg13_lv_nmos', 'S', x, yy, {'d': top if k == 0 else None, 'g': g, 'b': 'vss'},
-                  w=swidth, l='0.13u', m=m)
-        sh.wire(x + 20, yy + 30, x + 20, yy + PITCH - 30)
-        yy += PITCH
-    for k in range(n):
-        d = out if (k == 0 and not gates) else None
-        s = 'vss' if k == n - 1 else None
-        sh.device('sg13_lv_nmos', 'M', x, yy, {'d': d, 'g': 'vbn', 's': s, 'b': 'vss'}, w=w, l='0.5u', m=m)
-        if k < n - 1:
-            sh.wire(x + 20, yy + 30, x + 20, yy + PITCH - 30)
-        yy += PITCH
-    sh.text(tag, x - 60, y - 110, 0.2)
-    return yy
+    width, count = (WA, NA) if kind == 'A' else (WB, NB)
+    return sh.stack(x, y, out, gates, m, SWA if kind == 'A' else SWB, width, count, tag, 110)
 
 
 def side(sh, x0, y0, out, scale, title):

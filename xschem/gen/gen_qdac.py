@@ -9,25 +9,10 @@ WC, NC = '2.7u', 10        # Q cell, about 2.2 uA
 MSINK = 29                 # fixed sink in Q cells
 MEXTRA = 4                 # code 15 cell
 SWQ = '1u'                 # switch per Q cell
-PITCH = 80
 
 
 def cell(sh, x, y, top, gates, m, swidth, tag):
-    yy = y
-    node = top
-    for k, g in enumerate(gates):
-        sh.device('sg13_lv_nmos', 'S', x, yy, {'d': top if k == 0 else None, 'g': g, 'b': 'vss'},
-                  w=swidth, l='0.13u', m=m)
-        sh.wire(x + 20, yy + 30, x + 20, yy + PITCH - 30)
-        yy += PITCH
-    for k in range(NC):
-        d = top if (k == 0 and not gates) else None
-        s = 'vss' if k == NC - 1 else None
-        sh.device('sg13_lv_nmos', 'M', x, yy, {'d': d, 'g': 'vbn', 's': s, 'b': 'vss'}, w=WC, l='0.5u', m=m)
-        if k < NC - 1:
-            sh.wire(x + 20, yy + 30, x + 20, yy + PITCH - 30)
-        yy += PITCH
-    sh.text(tag, x - 60, y - 90, 0.2)
+    sh.stack(x, y, top, gates, m, swidth, WC, NC, tag, 90)
 
 
 def build(path, rlen='156u'):

@@ -2,6 +2,8 @@
 # sch.py: small xschem schematic writer for the generators
 # ------------------------------------------------------------
 
+PITCH = 80
+
 PINS = {
     'nmos': {'d': (20, -30), 'g': (-20, 0), 's': (20, 30), 'b': (20, 0)},
     'pmos': {'s': (20, -30), 'g': (-20, 0), 'd': (20, 30), 'b': (20, 0)},
@@ -59,6 +61,25 @@ class Sheet:
             dx, dy = PINS[kind][pin]
             self.label(net, x + dx, y + dy, right=(dx >= 0))
         return name
+
+    def stack(self, x, y, out, gates, m, switch_width, width, count, tag, tag_dy):
+        """Series switches from out, then a stack of unit NMOS on vbn; returns the bottom y."""
+        yy = y
+        for k, gate in enumerate(gates):
+            self.device('sg13_lv_nmos', 'S', x, yy, {'d': out if k == 0 else None, 'g': gate, 'b': 'vss'},
+                        w=switch_width, l='0.13u', m=m)
+            self.wire(x + 20, yy + 30, x + 20, yy + PITCH - 30)
+            yy += PITCH
+        for k in range(count):
+            drain = out if (k == 0 and not gates) else None
+            source = 'vss' if k == count - 1 else None
+            self.device('sg13_lv_nmos', 'M', x, yy, {'d': drain, 'g': 'vbn', 's': source, 'b': 'vss'},
+                        w=width, l='0.5u', m=m)
+            if k < count - 1:
+                self.wire(x + 20, yy + 30, x + 20, yy + PITCH - 30)
+            yy += PITCH
+        self.text(tag, x - 60, y - tag_dy, 0.2)
+        return yy
 
     def write(self, path, banner):
         rule = '-' * 60
