@@ -43,7 +43,7 @@ signoff: netlist
 	  log=build/signoff_$$(basename $$config .toml).log; start=$$(date +%s); \
 	  signoff run $$config | tee $$log; \
 	  echo "$$config took $$(( $$(date +%s) - start )) s"; \
-	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)$$' || exit 1; \
+	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN) ' || exit 1; \
 	done
 
 # ------------------------------------------------------------ tune curve

@@ -43,7 +43,58 @@ the DAC switches directly.
 
 ## Results
 
-RESULTS_TABLE
+The table below is copied from `spec/table.md` of the sign-off run made by
+`.ci/run` on a clean clone of commit 8d7ed07 on 2026-12-19
+(`signoff run signoff/pesto_loop.toml`, kind models). Every figure is from
+the schematic with estimated wire loads, at the corners tt, slow and fast,
+and the trimmed rows from 10 fixed mismatch seeds a corner. The last rows
+are the project's own stretch rows, which gate nothing. The run ended
+`SIGNOFF OPEN`, with the misses on the pending list.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| centre frequency at frequency code 16 and Q code 8 | at least 6.5, at most 8.5 | 7.3098 | GHz | tt | 7.3098 | 7.3098 | met on the schematic |
+| centre frequency at frequency code 0 and Q code 8 | at most 6.37 | 5.8593 | GHz | fast | 5.0494 | 5.8593 | met on the schematic |
+| centre frequency at frequency code 31 and Q code 8 | at least 8.67 | 8.8092 | GHz | slow | 8.8092 | 10.58 | met on the schematic |
+| trimmed centre frequency against 6.5 GHz | at least -2, at most 2 | 1.1377 | % | fast sample 9 | -0.95872 | 1.1377 | met on the schematic |
+| trimmed centre frequency against 7.5 GHz | at least -2, at most 2 | 1.5195 | % | tt sample 7 | -1.0839 | 1.5195 | met on the schematic |
+| trimmed centre frequency against 8.5 GHz | at least -2, at most 2 | 1.3789 | % | fast sample 9 | -1.0024 | 1.3789 | met on the schematic |
+| S21 at the trimmed centre, 6.5 GHz target | at least 13, at most 17 | 16.421 | dB | tt sample 9 | 14.776 | 16.421 | met on the schematic |
+| S21 at the trimmed centre, 7.5 GHz target | at least 13, at most 17 | 16.625 | dB | tt sample 9 | 14.218 | 16.625 | met on the schematic |
+| S21 at the trimmed centre, 8.5 GHz target | at least 13, at most 17 | 13.347 | dB | slow sample 8 | 13.347 | 15.896 | met on the schematic |
+| -3 dB bandwidth at the trimmed 7.5 GHz codes | at least 0.6, at most 1.5 | 0.93488 | GHz | slow | 0.93488 | 1.0931 | met on the schematic |
+| worst S11 from 6.5 to 8.5 GHz at each of the three trimmed code pairs | at most -9 | -19.274 | dB | fast | -20.989 | -19.274 | met on the schematic |
+| noise figure from .noise at the trimmed centre, worst of the three targets | at most 12 | 12.517 | dB | fast | 11.916 | 12.517 | missed on the schematic |
+| input 1-dB compression at the trimmed codes, worst of the three targets | at least -36 | -41.566 | dBm | tt | -41.566 | -41.116 | missed on the schematic |
+| supply power at the top frequency code, from a transient | at most 45 | 28.395 | mW | tt | 28.395 | 28.395 | met on the schematic |
+| differential ring 15 to 20 ns after a kick over that 1 to 6 ns after, top Q code | at most 0.5 | 0.0029328 |  | slow | 0.0010849 | 0.0029328 | met on the schematic |
+| least Rollett factor from 1 to 20 GHz at the top Q code | at least 1 | 51.836 |  | fast | 51.836 | 476.27 | met on the schematic |
+| largest difference of the model's centre frequency from the transistors, across codes | at most 1.5 |  | % |  |  |  | not measured |
+| input third-order intercept at the trimmed 7.5 GHz codes | at least -25 | -34.174 | dBm | slow | -34.174 | -32.928 | missed on the schematic (stretch) |
+| spread of Q after trim at 7.5 GHz, sigma over mean | at most 0.1 | 0.060724 |  | tt, sigma/mean of 10 samples | 0.023044 | 0.060724 | met on the schematic (stretch) |
+| largest fraction of the oscillation threshold at Q code 15, frequency codes 0, 15, 31 | at most 0.95 | 0.94584 |  | fast | 0.81632 | 0.94584 | met on the schematic (stretch) |
+| least fraction of the oscillation threshold at Q code 15, enough for Q 8 | at least 0.74 | 0.68131 |  | slow | 0.68131 | 0.79043 | missed on the schematic (stretch) |
+| spread of that fraction over the frequency codes at Q code 15 | at most 1.5 | 1.1982 |  | slow | 1.185 | 1.1982 | met on the schematic (stretch) |
+| largest step of the centre frequency between neighbouring codes, Q code 8 | at most 3 | 3.5517 | % | tt | 3.3432 | 3.5517 | missed on the schematic (stretch) |
+| time for supply current and Q gate to settle after the trim pins rise | at most 300 | 155.21 | ns | fast | 127.02 | 155.21 | met on the schematic (stretch) |
+| centre frequency at code 0 of each process set at -40 C and 85 C | at most 6.37 | 7.9488 | GHz | fast temp=-40 | 3.8995 | 7.9488 | missed on the schematic (stretch) |
+| centre frequency at code 31 of each process set at -40 C and 85 C | at least 8.67 | 6.9463 | GHz | slow temp=85 | 6.9463 | 14.049 | missed on the schematic (stretch) |
+
+## Status
+
+This is the first cut on transistors. Every block is a real circuit, and
+every row of the specification that is judged on transistors has its
+bench. Two binding rows are missed and stand on the pending list with
+their figures: the noise figure (12.52 dB worst against 12 dB) and input
+compression (-41.6 dBm worst against -36 dBm). The design failures note
+gives the cause of each. Not built yet: the layout and extraction of
+pl_input, pl_gain and pl_qctl, the SystemVerilog model with its bench and
+the model_fc row, the trim yield on the model, the planted pl_fdac and
+layout faults, and the datasheet. The planted swapped cross-coupling in
+pl_core is caught by the passband row.
+
+A code change settles within about 160 ns (settle bench), so a tester
+waits at least that long before it measures.
 
 ## Use
 
