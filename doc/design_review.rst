@@ -43,7 +43,7 @@ case threatens, or says that the fault only wastes work.
    "R3", "Once each unit's emitter resistance and high injection are counted, T0 tops out near 5.1 at tt and 3.3 at slow.", "s21 rows, bw_7g5, tune_high at slow", "8 CB, 2 degenerated feedback and 4 pl_gain units a side, with T0 budgeted from the VBIC unit.", "loopgain T0 at Q code 15 and the s21 rows of trim"
    "R4", "A PTAT reference over rsil spreads T0 at code 31 from 3.7 at slow to 8.3 at fast.", "kick at fast, bw_7g5 at slow, tune rows", "iref is constant, and the stage gains rest on rsil ratios.", "loopgain T0 over corners, kick and the bw_7g5 row of trim"
    "R5", "Base and emitter resistance noise of the feedback pair, with pl_gain's noise referred through n1, puts NF at 12.2 to 13.2 dB.", "nf", "Degenerated 2-unit feedback pair, with the loop gain carried by pl_gain.", "nf row of trim at every corner (NF 11.9 to 12.5 dB, missed at tt and fast)"
-   "R6", "The feedback pair compresses at -37.8 dBm at the 6.5 GHz code with S21 at 15 dB, and earlier at 17 dB.", "p1db", "24 ohm of rsil per feedback unit emitter, with the lost loop gain recovered in pl_gain.", "p1db at every corner (P1dB -40 to -42 dBm, missed)"
+   "R6", "The feedback pair compresses at -37.8 dBm at the 6.5 GHz code with S21 at 15 dB, and earlier at 17 dB.", "p1db", "48 ohm of rsil per feedback unit emitter, with R1 raised to 150 ohm to keep the loop gain.", "p1db at every corner (P1dB -40 to -42 dBm, missed)"
    "R7", "At 38.7 mS of feedback transconductance, 15 dB of S21 needs Q 15 and leaves 0.50 GHz of bandwidth.", "bw_7g5", "The feedback transconductance at the 7.5 GHz code lies between 11 and 29 mS a side.", "bw_7g5 and s21_7g5 rows of trim"
    "R8", "With T0 5% low, S21 read at the target rises and then falls with Q, so the re-centred part lands at 18.6 dB and Q 13.", "s21 rows, bw_7g5", "The Q code is searched on the peak S21 with the frequency code re-centred, alternating until neither changes.", "unit tests of the trim search with a synthetic resonator, and trim"
    "R9", "About 60 ngspice runs per trim over 33 trims, plus model reruns, take about 75 core-minutes.", "wastes work", "Trim searches reuse one ngspice session where the bench allows, and each configuration's time is recorded.", "recorded CI time per configuration"
