@@ -44,12 +44,13 @@ the DAC switches directly.
 ## Results
 
 The table below is copied from `spec/table.md` of the sign-off run made by
-`.ci/run` on a clean clone of commit 8d7ed07 on 2026-12-19
-(`signoff run signoff/pesto_loop.toml`, kind models). Every figure is from
-the schematic with estimated wire loads, at the corners tt, slow and fast,
-and the trimmed rows from 10 fixed mismatch seeds a corner. The last rows
-are the project's own stretch rows, which gate nothing. The run ended
-`SIGNOFF OPEN`, with the misses on the pending list.
+`.ci/run` on a clean clone of commit b2f3f6e on 2026-12-19
+(`signoff run signoff/pesto_loop.toml`, kind models, 860 s on 8 cores).
+Every figure is from the schematic with estimated wire loads, at the
+corners tt, slow and fast, and the trimmed rows from 10 fixed mismatch
+seeds a corner. The rows after the power, kick, Rollett and model rows are
+stretch rows, the specification's and the project's own, which gate
+nothing. The run ended `SIGNOFF OPEN`, with the misses on the pending list.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -75,6 +76,24 @@ are the project's own stretch rows, which gate nothing. The run ended
 | largest fraction of the oscillation threshold at Q code 15, frequency codes 0, 15, 31 | at most 0.95 | 0.94584 |  | fast | 0.81632 | 0.94584 | met on the schematic (stretch) |
 | least fraction of the oscillation threshold at Q code 15, enough for Q 8 | at least 0.74 | 0.68131 |  | slow | 0.68131 | 0.79043 | missed on the schematic (stretch) |
 | spread of that fraction over the frequency codes at Q code 15 | at most 1.5 | 1.1982 |  | slow | 1.185 | 1.1982 | met on the schematic (stretch) |
+| loop gain T0 at frequency code 0, Q code 0 | no limit | 5.1938 |  | tt | 4.8417 | 5.1938 | measured on the schematic (stretch) |
+| oscillation threshold at frequency code 0, Q code 0 | no limit | 9.038 |  | tt | 8.9738 | 9.1244 | measured on the schematic (stretch) |
+| 180-degree frequency of the loop at frequency code 0, Q code 0 | no limit | 6.486 | GHz | tt | 6.2852 | 7.1274 | measured on the schematic (stretch) |
+| loop gain T0 at frequency code 15, Q code 0 | no limit | 6.156 |  | tt | 5.6287 | 6.156 | measured on the schematic (stretch) |
+| oscillation threshold at frequency code 15, Q code 0 | no limit | 8.5356 |  | tt | 8.4432 | 8.5762 | measured on the schematic (stretch) |
+| 180-degree frequency of the loop at frequency code 15, Q code 0 | no limit | 7.9245 | GHz | tt | 7.6697 | 8.6919 | measured on the schematic (stretch) |
+| loop gain T0 at frequency code 31, Q code 0 | no limit | 7.8432 |  | tt | 6.9025 | 8.0265 | measured on the schematic (stretch) |
+| oscillation threshold at frequency code 31, Q code 0 | no limit | 10.437 |  | tt | 10.05 | 10.62 | measured on the schematic (stretch) |
+| 180-degree frequency of the loop at frequency code 31, Q code 0 | no limit | 10.621 | GHz | tt | 10.112 | 11.739 | measured on the schematic (stretch) |
+| loop gain T0 at frequency code 0, Q code 15 | no limit | 7.6119 |  | tt | 6.6025 | 7.686 | measured on the schematic (stretch) |
+| oscillation threshold at frequency code 0, Q code 15 | no limit | 9.7386 |  | tt | 9.6909 | 9.7386 | measured on the schematic (stretch) |
+| 180-degree frequency of the loop at frequency code 0, Q code 15 | no limit | 5.8662 | GHz | tt | 5.7956 | 6.3893 | measured on the schematic (stretch) |
+| loop gain T0 at frequency code 15, Q code 15 | no limit | 9.0209 |  | tt | 7.6793 | 9.235 | measured on the schematic (stretch) |
+| oscillation threshold at frequency code 15, Q code 15 | no limit | 9.7394 |  | tt | 9.4072 | 9.8681 | measured on the schematic (stretch) |
+| 180-degree frequency of the loop at frequency code 15, Q code 15 | no limit | 7.2901 | GHz | tt | 7.1746 | 7.9322 | measured on the schematic (stretch) |
+| loop gain T0 at frequency code 31, Q code 15 | no limit | 11.57 |  | tt | 9.4823 | 12.236 | measured on the schematic (stretch) |
+| oscillation threshold at frequency code 31, Q code 15 | no limit | 12.551 |  | tt | 11.68 | 12.936 | measured on the schematic (stretch) |
+| 180-degree frequency of the loop at frequency code 31, Q code 15 | no limit | 9.8784 | GHz | tt | 9.5411 | 10.847 | measured on the schematic (stretch) |
 | largest step of the centre frequency between neighbouring codes, Q code 8 | at most 3 | 3.5517 | % | tt | 3.3432 | 3.5517 | missed on the schematic (stretch) |
 | time for supply current and Q gate to settle after the trim pins rise | at most 300 | 155.21 | ns | fast | 127.02 | 155.21 | met on the schematic (stretch) |
 | centre frequency at code 0 of each process set at -40 C and 85 C | at most 6.37 | 7.9488 | GHz | fast temp=-40 | 3.8995 | 7.9488 | missed on the schematic (stretch) |
