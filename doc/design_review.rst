@@ -76,7 +76,9 @@ taken from the first-cut measurements.
 4 Coverage
 ==========
 
-Every cover that exists now runs on the schematic, in the sign-off configuration of kind models,
+The measured figures in Tables 1 and 2 are from the sign-off run that the README records (a
+clean clone of commit b2f3f6e on 2026-12-19) and from the tunesweep bench at tt. Every cover that
+exists now runs on the schematic, in the sign-off configuration of kind models,
 at tt, slow and fast unless Table 3 says otherwise. The loop-gain bench breaks the loop at the
 feedback bases with a replica load, and its figures are printed as the project's own stretch rows,
 which gate nothing. Table 3 lists each cover and whether it exists in the first cut.

@@ -16,7 +16,8 @@ and each names the bench or run that made it.
 The scheme of the architecture, section 1 (a third pole at the MIM-loaded
 emitters of the feedback followers, moved by their current) was built
 first and judged by the criteria of that section. Table 1 gives the
-figures of the sign-off runs of the current design on the schematic. The scheme meets the
+figures of the sign-off run that the README records (a clean clone of
+commit b2f3f6e) and of the tunesweep bench at tt. The scheme meets the
 span, the threshold and the spread. It misses the largest step, NF and
 P1dB, so its acceptance is still open.
 
