@@ -22,7 +22,7 @@ riref  iref   0      1meg
 
 * trim pins through 1 kohm
 * The pins hold their code from the operating point on, as on the tester,
-* because a Q code change takes about 100 ns to settle. With stepped = 1
+* because a Q code change takes about 150 ns to settle. With stepped = 1
 * they rise from 0 at 100 ps with 50 ps edges instead.
 .param stepped = 0
 vtf4   tf4    0      dc {vdig*bf4} pulse({vdig*bf4*(1-stepped)} {vdig*bf4} 100p 50p 50p 1 2)

@@ -127,19 +127,20 @@ def test_missing_environment_fails(tmp_path):
     assert "SIGNOFF_VDIG" in result.stderr
 
 
+def trim_with_tank(tmp_path, tank_line):
+    """Trim the synthetic DUT with its tank inductor line replaced."""
+    dut = tmp_path / "changed.spice"
+    dut.write_text(SYNTHETIC.read_text().replace("ltank    tank     vss      1n", tank_line))
+    return run_trim(tmp_path, "trim", dut=dut)
+
+
 def test_broken_dut_fails(tmp_path):
-    dut = tmp_path / "broken.spice"
-    dut.write_text(SYNTHETIC.read_text().replace("ltank    tank     vss      1n",
-                                                 "ltank    tank     nowhere_sub 1n x"))
-    result, figures = run_trim(tmp_path, "trim", dut=dut)
+    result, figures = trim_with_tank(tmp_path, "ltank    tank     nowhere_sub 1n x")
     assert result.returncode != 0 and not figures
 
 
 def test_dut_without_passband_fails(tmp_path):
-    dut = tmp_path / "flat.spice"
-    dut.write_text(SYNTHETIC.read_text().replace("ltank    tank     vss      1n",
-                                                 "ltank    tank     vss      1"))
-    result, figures = run_trim(tmp_path, "trim", dut=dut)
+    result, figures = trim_with_tank(tmp_path, "ltank    tank     vss      1")
     assert result.returncode != 0 and not figures
     assert "edge" in result.stderr
 

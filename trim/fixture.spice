@@ -12,7 +12,7 @@ rref     iref       0          1meg
 
 * trim pins, set by alter
 * The pins hold their code from the operating point on, as on the tester,
-* because a Q code change takes about 100 ns to settle.
+* because a Q code change takes about 150 ns to settle.
 vtf4     trim_f4_d  0          dc 0
 vtf3     trim_f3_d  0          dc 0
 vtf2     trim_f2_d  0          dc 0
@@ -68,6 +68,5 @@ xdut     rf_inp rf_inn rf_outp rf_outn
 +        trim_f4 trim_f3 trim_f2 trim_f1 trim_f0
 +        trim_q3 trim_q2 trim_q1 trim_q0
 +        iref vcc 0 pesto_loop
-
 
 .end
