@@ -9,7 +9,7 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON     ?= python3
 
-.PHONY: all setup netlist test trim signoff tune-sweep clean
+.PHONY: all setup netlist test trim signoff tune-sweep crossings clean
 
 all: netlist
 
@@ -21,6 +21,8 @@ setup:
 # xschem exits 0 even when it writes nothing, so each netlist is checked
 # for its own subckt line.
 netlist: $(NETLISTS)
+
+build/xschem/pl_qdac.spice: xschem/pl_qdac_cell.sch xschem/pl_qdac_cell.sym
 
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem "$$HOME/.xschem"
@@ -54,6 +56,13 @@ tune-sweep: netlist
 	$(PYTHON) benches/tune_record.py build/signoff/pesto_loop.sim.tunesweep/spec/tunesweep/tt/run.log doc/tune_tt.csv
 	$(PYTHON) -m pip install -q --no-cache-dir matplotlib
 	$(PYTHON) doc/plot_tune.py doc/tune_tt.csv doc/tune_tt.png
+
+# ------------------------------------------------------------ crossings
+# Runs the short benches, and the nominal trim, at corners that cross
+# process, passives, supply and temperature, and records every printed
+# figure in doc/crossings.csv.
+crossings: netlist
+	$(PYTHON) benches/crossings.py doc/crossings.csv
 
 clean:
 	rm -rf build

@@ -292,6 +292,52 @@ def test_ring_ratio_fails_without_record_or_ring():
         measure.ring_ratio(time, np.full(time.size, 0.3), 2e-9)
 
 
+def test_ring_ratio_windows_out_of_order_fail():
+    time, signal = kick_record(10e-9)
+    with pytest.raises(MeasureError, match="order"):
+        measure.ring_ratio(time, signal, 2e-9, early=(15e-9, 20e-9), late=(1e-9, 6e-9))
+    with pytest.raises(MeasureError, match="order"):
+        measure.ring_ratio(time, signal, 2e-9, early=(4e-9, 1e-9), late=(7e-9, 10e-9))
+
+
+# ---------------------------------------------------------------- repeated time points
+
+def repeat(values, index):
+    index %= values.size
+    return np.insert(values, index + 1, values[index])
+
+
+def test_repeated_last_time_point_is_dropped():
+    time, signal = kick_record(5e-9)
+    ratio = measure.ring_ratio(time, signal, 2e-9)
+    assert ratio == pytest.approx(math.exp(-14e-9 / 5e-9), rel=0.02)
+    assert measure.ring_ratio(repeat(time, -1), repeat(signal, -1), 2e-9) == ratio
+
+    time = np.linspace(0, 20e-9, 20001)
+    signal = 0.2 * np.sin(2 * np.pi * 7.5e9 * time)
+    amplitude = measure.tone_amplitude(time, signal, 7.5e9, 2e-9, 20e-9)
+    assert amplitude == pytest.approx(0.2, rel=1e-3)
+    assert measure.tone_amplitude(repeat(time, -1), repeat(signal, -1), 7.5e9, 2e-9, 20e-9) == amplitude
+
+
+@pytest.mark.parametrize("index", [100, 2000, -2])
+def test_repeated_time_point_elsewhere_fails(index):
+    time, signal = kick_record(5e-9)
+    time, signal = repeat(time, index), repeat(signal, index)
+    with pytest.raises(MeasureError, match="increasing"):
+        measure.ring_ratio(time, signal, 2e-9)
+    with pytest.raises(MeasureError, match="increasing"):
+        measure.tone_amplitude(time, signal, 7.5e9, 2e-9, 20e-9)
+
+
+def test_last_time_point_going_back_fails():
+    time, signal = kick_record(5e-9)
+    time = np.append(time, time[-2])
+    signal = np.append(signal, signal[-2])
+    with pytest.raises(MeasureError, match="increasing"):
+        measure.ring_ratio(time, signal, 2e-9)
+
+
 # ---------------------------------------------------------------- ngspice output
 
 GOOD = (" frequency       v(t)            v(t)            v(in)\n"

@@ -113,3 +113,129 @@ def test_wrong_sweep_from_the_device_fails():
 
     with pytest.raises(MeasureError, match="points"):
         Search(Short(), TARGET).run()
+
+
+# ---------------------------------------------------------------- bandwidth bound
+
+BOUND = 1.4e9
+
+
+class LowQResonator(Resonator):
+    """Resonator that reaches 15 dB at a code whose bandwidth is about 2.2 GHz."""
+
+    def peak_db(self, fcode, qcode):
+        return 9.0 + 1.2 * qcode + 0.02 * fcode
+
+    def quality(self, qcode):
+        return 4.5 * 1.3 ** (qcode - 6)
+
+
+def bandwidth(device, fcode, qcode):
+    """Exact -3 dB bandwidth of the second-order bandpass."""
+    return device.fc(fcode, qcode) / device.quality(qcode)
+
+
+def test_bound_lifts_q_to_the_lowest_narrow_code():
+    unbounded = Search(LowQResonator(), TARGET).run()
+    assert unbounded.qcode == 5
+    assert bandwidth(LowQResonator(), unbounded.fcode, 5) > 2.0e9
+
+    # code 6 is 1.67 GHz wide and code 7 1.28 GHz
+    device = LowQResonator()
+    centred = {qcode: nearest_fcode(device, qcode) for qcode in range(16)}
+    assert bandwidth(device, centred[6], 6) > 1.6e9
+    assert bandwidth(device, centred[7], 7) < 1.3e9
+
+    trace = []
+    bounded = Search(device, TARGET, bandwidth_bound=BOUND, trace=trace).run()
+    assert (bounded.fcode, bounded.qcode) == (centred[7], 7)
+    assert bounded.s21_db == pytest.approx(device.peak_db(centred[7], 7), abs=0.02)
+    assert bounded.runs == device.calls
+    assert any(line.startswith("width  f") and line.endswith("wide") for line in trace)
+
+
+def test_bound_that_does_not_bind_changes_nothing():
+    free = Search(Resonator(), TARGET).run()
+    device = Resonator()
+    trace = []
+    bounded = Search(device, TARGET, bandwidth_bound=BOUND, trace=trace).run()
+    assert (bounded.fcode, bounded.qcode, bounded.s21_db) == (free.fcode, free.qcode, free.s21_db)
+    assert bandwidth(device, bounded.fcode, bounded.qcode) < 0.6e9
+
+    widths = [line for line in trace if line.startswith("width")]
+    assert widths and all(line.endswith("narrow") for line in widths)
+    assert bounded.runs == free.runs + len(widths)
+
+
+def test_bound_reads_two_tones_at_the_target():
+    class Recording(Resonator):
+        def __init__(self):
+            super().__init__()
+            self.sweeps = []
+
+        def ac(self, fcode, qcode, start, stop, points):
+            self.sweeps.append((start, stop, points))
+            return super().ac(fcode, qcode, start, stop, points)
+
+    device = Recording()
+    Search(device, TARGET, bandwidth_bound=BOUND).run()
+    pairs = {(start, stop) for start, stop, points in device.sweeps if points == 3}
+    assert pairs == {(TARGET * search.TONE_LOW, TARGET * search.TONE_HIGH),
+                     (TARGET - 0.7e9, TARGET + 0.7e9)}
+
+
+class DbParabola:
+    """S21 with a parabolic top in dB, a set number of dB down at target -/+ 0.7 GHz."""
+
+    def __init__(self, drop_db, peak_db=15.0):
+        self.curvature = drop_db / 0.7e9 ** 2
+        self.peak_db = peak_db
+
+    def ac(self, fcode, qcode, start, stop, points):
+        freq = np.linspace(start, stop, points)
+        level = self.peak_db - self.curvature * (freq - TARGET) ** 2
+        return Sweep(freq, 10 ** (level / 20))
+
+
+@pytest.mark.parametrize("drop_db, wide", [(3.0, True), (3.02, False), (1.5, True), (6.0, False)])
+def test_bound_threshold_is_half_power(drop_db, wide):
+    assert Search(DbParabola(drop_db), TARGET, bandwidth_bound=BOUND).too_wide(16, 8) is wide
+    assert Search(DbParabola(drop_db), TARGET).too_wide(16, 8) is False
+
+
+class OffsetResonator(Resonator):
+    """Fixed bandpass of Q 4 (2 GHz wide) centred off the target."""
+
+    def __init__(self, centre):
+        super().__init__()
+        self.centre = centre
+
+    def fc(self, fcode, qcode):
+        return self.centre
+
+    def quality(self, qcode):
+        return 4.0
+
+
+@pytest.mark.parametrize("centre, wide", [
+    (TARGET, True),
+    (TARGET * 1.06, False),
+    (TARGET / 1.06, False),
+])
+def test_bound_needs_both_tones_within_3_db(centre, wide):
+    assert Search(OffsetResonator(centre), TARGET, bandwidth_bound=BOUND).too_wide(16, 8) is wide
+
+
+def test_bound_that_no_code_meets_fails():
+    class Broad(Resonator):
+        def quality(self, qcode):
+            return 2.0
+
+    with pytest.raises(MeasureError, match="every Q code"):
+        Search(Broad(), TARGET, bandwidth_bound=BOUND).run()
+
+
+@pytest.mark.parametrize("bound", [0.0, -1.4e9, 2 * TARGET])
+def test_bound_outside_the_band_is_refused(bound):
+    with pytest.raises(ValueError, match="bound"):
+        Search(Resonator(), TARGET, bandwidth_bound=bound)

@@ -3,12 +3,14 @@
 # ---------------------------------------------------------------------------
 
 import math
+from collections import Counter
 
 import pytest
 
 from conftest import CASES
 import measure
-from session import Session, SimulationError, first_failure, write_spiceinit
+from session import (ConvergenceError, Session, SimulationError, Simulator, convergence_failure,
+                     first_failure, write_spiceinit)
 
 
 def switched_centre(code):
@@ -124,3 +126,139 @@ def test_recovery_does_not_hide_other_errors():
 
 def test_clean_output_passes():
     assert first_failure(["Reference value :  6.30500e+09", "No. of Data Rows : 3"]) is None
+
+
+# ---------------------------------------------------------------- convergence
+
+def test_convergence_failures_are_told_apart():
+    transient = ["Warning: Dynamic gmin stepping failed",
+                 "Warning: source stepping failed",
+                 "Error: Transient op failed, timestep too small",
+                 "run simulation(s) aborted"]
+    assert first_failure(transient) == transient[2]
+    assert convergence_failure(transient) == transient[0]
+
+    for line in ("doAnalyses: TRAN:  Timestep too small; time = 3.666e-08, timestep = 1.25e-22",
+                 "Warning: singular matrix:  check node x.q1#baseBI",
+                 "Too many iterations without convergence",
+                 "Warning: non-convergence, node x.n2p is nan",
+                 "doAnalyses: iteration limit reached"):
+        assert convergence_failure([line]) == line
+
+
+def test_recovered_stepping_is_no_convergence_failure():
+    output = ["Warning: singular matrix:  check node x.q1#baseBI",
+              "Warning: Dynamic gmin stepping failed",
+              "Note: Source stepping completed",
+              "Error: no such vector v(out_q)"]
+    assert first_failure(output) == output[3]
+    assert convergence_failure(output) is None
+
+
+def test_session_raises_convergence_error_on_ngspice_output(run_folder):
+    with open_session(run_folder) as session:
+        with pytest.raises(ConvergenceError, match="timestep too small"):
+            session.command("echo Error: timestep too small at 1.2e-08")
+        with pytest.raises(SimulationError) as caught:
+            session.alter("vnothere", 1.0)
+        assert not isinstance(caught.value, ConvergenceError)
+
+
+class FakeSession:
+    """Stand-in for Session that records commands and fails runs on request."""
+
+    def __init__(self, plan):
+        self.plan = plan
+
+    def __call__(self, deck, folder, name):
+        session = FakeSession(self.plan)
+        session.name = name
+        session.lines = []
+        session.counts = Counter()
+        session.killed = False
+        self.plan.setdefault("sessions", []).append(session)
+        return session
+
+    def command(self, *lines):
+        self.lines += lines
+
+    def run(self, analysis, vectors, output):
+        self.counts[analysis.split()[0]] += 1
+        failures = self.plan.get("failures", [])
+        if failures:
+            raise failures.pop(0)
+        return f"{self.name}/{output}"
+
+    def close(self):
+        pass
+
+    def kill(self):
+        self.killed = True
+
+
+STATE = ["alter vtf4 dc = 1.2", "alter vtq0 dc = 0"]
+SETUP = ["set wr_vecnames"]
+
+
+def test_convergence_failure_retries_in_a_fresh_session():
+    plan = {"failures": [ConvergenceError("ngspice failed on 'ac': singular matrix\n(log)")]}
+    log = []
+    simulator = Simulator("deck", "folder", "ngspice_ac", SETUP, log, start=FakeSession(plan))
+    assert simulator.run(STATE, "ac lin 3 1 2", ["v(a)"], "ac.txt") == "ngspice_ac_retry1/ac.txt"
+
+    first, second = plan["sessions"]
+    assert first.killed and not second.killed
+    assert first.lines == SETUP + STATE
+    assert second.lines == SETUP + STATE
+    assert len(log) == 1 and "fresh ngspice" in log[0] and "singular matrix" in log[0]
+    assert simulator.counts["ac"] == 2
+
+    # the fresh session is kept, and state it already holds is not sent again
+    simulator.run(STATE[:1] + ["alter vtq0 dc = 1.2"], "ac lin 3 1 2", ["v(a)"], "ac.txt")
+    assert second.lines == SETUP + STATE + ["alter vtq0 dc = 1.2"]
+    assert len(plan["sessions"]) == 2 and len(log) == 1
+
+
+def test_second_convergence_failure_fails():
+    plan = {"failures": [ConvergenceError("timestep too small")] * 2}
+    log = []
+    simulator = Simulator("deck", "folder", "ngspice_tran", SETUP, log, start=FakeSession(plan))
+    with pytest.raises(SimulationError, match="again in a fresh ngspice"):
+        simulator.run(STATE, "tran 1p 10n", ["v(a)"], "tran.txt")
+    assert len(plan["sessions"]) == 2 and len(log) == 1
+
+
+def test_other_failures_are_not_retried():
+    plan = {"failures": [SimulationError("no such vector v(a)")]}
+    log = []
+    simulator = Simulator("deck", "folder", "ngspice_ac", SETUP, log, start=FakeSession(plan))
+    with pytest.raises(SimulationError, match="no such vector"):
+        simulator.run(STATE, "ac lin 3 1 2", ["v(a)"], "ac.txt")
+    assert len(plan["sessions"]) == 1 and not log
+
+
+def test_retry_reloads_the_deck_with_the_same_codes(run_folder):
+    class FailsFirstRun(Session):
+        def run(self, analysis, vectors, output):
+            raise ConvergenceError(f"ngspice failed on '{analysis}': singular matrix")
+
+    starts = []
+
+    def start(deck, folder, name):
+        kind = FailsFirstRun if not starts else Session
+        starts.append(kind(deck, folder, name))
+        return starts[-1]
+
+    log = []
+    simulator = Simulator(CASES / "rlc_switched.cir", run_folder, "rlc",
+                          ["set wr_singlescale", "set wr_vecnames"], log, start=start)
+    state = ["alter vtrim1 dc = 1.2", "alter vtrim0 dc = 0"]
+    with simulator:
+        data = measure.read_wrdata(simulator.run(state, "ac lin 601 5g 11g", ["v(tank)"], "ac.txt"))
+    fc, _ = measure.peak(data["frequency"], data["v(tank)"])
+    assert fc == pytest.approx(switched_centre(2), rel=1e-3)
+
+    assert len(starts) == 2 and starts[0].process.pid != starts[1].process.pid
+    assert starts[0].process.returncode != 0 and starts[1].process.returncode == 0
+    assert (run_folder / "rlc_retry1.log").read_text().count("Circuit: rlc_switched") == 1
+    assert len(log) == 1 and "rlc_retry1" in log[0]

@@ -14,11 +14,14 @@ import pytest
 from conftest import CASES, ROOT
 import measure
 import trim
+from measure import MeasureError
 
 SYNTHETIC = CASES / "synthetic_loop.spice"
+GROWING = CASES / "synthetic_loop_growing.spice"
+RING = CASES / "synthetic_ring.spice"
 TRIM_FIGURES = ("fc_error_6g5_pct", "fc_error_7g5_pct", "fc_error_8g5_pct",
                 "s21_6g5_db", "s21_7g5_db", "s21_8g5_db",
-                "bw_7g5_ghz", "q_7g5", "s11_db", "nf_db")
+                "bw_7g5_ghz", "q_7g5", "s11_db", "nf_db", "kick_ratio")
 
 # synthetic loop values
 INPUT_OHMS = 120.0
@@ -76,11 +79,21 @@ def test_trim_mode_on_synthetic_loop(tmp_path):
                                               abs=0.05)
     assert 0.5 < figures["nf_db"] < 10.0
 
+    # the tank's ring falls by e in 0.34 ns, so 2 ns later it is below 0.3%
     log = (tmp_path / "trim.log").read_text()
+    ratios = [float(ratio) for ratio in re.findall(r"^kick \w+: f \d+ q \d+, ring ratio (\S+)$",
+                                                   log, re.MULTILINE)]
+    assert len(ratios) == 3 and figures["kick_ratio"] == pytest.approx(max(ratios), rel=1e-3)
+    assert 0 < figures["kick_ratio"] < 0.03
+
+    # the bandwidth bound reads two more tones at 7.5 GHz only
+    widths = re.findall(r"^width  f", log, re.MULTILINE)
+    assert widths and log.index("--- 7g5") < log.index("width") < log.index("--- 8g5")
     per_target = [int(runs) for runs in re.findall(r"after \d rounds and (\d+) ac runs", log)]
-    total = int(re.search(r"trim session: ac (\d+)", log).group(1))
+    total = int(re.search(r"trim session: ac (\d+), tran 3$", log, re.MULTILINE).group(1))
     assert len(per_target) == 3 and total == sum(per_target) + 3
     assert total <= 75
+    assert "retry" not in log
     assert (tmp_path / ".spiceinit").read_text().startswith("set num_threads=1\n")
 
 
@@ -145,9 +158,106 @@ def test_dut_without_passband_fails(tmp_path):
     assert "edge" in result.stderr
 
 
+def test_oscillating_loop_fails_on_the_kick(tmp_path):
+    result, figures = run_trim(tmp_path, "trim", dut=GROWING)
+    assert result.returncode != 0 and not figures
+
+    # the AC trim sees the stable loop's codes and peaks
+    log = (tmp_path / "trim.log").read_text()
+    codes = re.findall(r"^trimmed (\w+): f (\d+) q (\d+)", log, re.MULTILINE)
+    assert [key for key, _, _ in codes] == ["6g5", "7g5", "8g5"]
+    for key, fcode, qcode in codes:
+        assert f"{key} at f {fcode} q {qcode}" in result.stderr
+    assert "does not decay" in result.stderr
+    ratios = [float(ratio) for ratio in re.findall(r"ring ratio (\S+)$", log, re.MULTILINE)]
+    assert len(ratios) == 3 and all(0.8 < ratio < 1.5 for ratio in ratios)
+    assert "nf " not in log
+
+
 def test_missing_top_netlist_fails(tmp_path):
     result, figures = run_trim(tmp_path, "trim", dut=tmp_path / "absent.spice")
     assert result.returncode != 0 and "no netlist" in result.stderr
+
+
+# ---------------------------------------------------------------- kick
+
+RING_FC = 1 / (2 * math.pi * math.sqrt(1e-9 * 0.45e-12))
+
+
+@pytest.mark.parametrize("ohms", [3333.0, -3333.0])
+def test_kick_reads_the_ring_of_a_known_tank(run_folder, ohms):
+    deck = run_folder / "ring.spice"
+    deck.write_text(RING.read_text().replace("rtank    tank     vss      3333",
+                                             f"rtank    tank     vss      {ohms:g}"))
+    includes = [CASES / "synthetic_header.spice", CASES / "synthetic_cells.spice", deck]
+    log = []
+    with trim.LoopBench("tran", run_folder, includes, 1.2, log) as bench:
+        ratio = trim.kick(bench, {"fcode": 16, "qcode": 8, "fc": RING_FC})
+
+    # envelope exp(-t / (2 R C)) between the window starts
+    spacing = trim.KICK_LATE[0] - trim.KICK_EARLY[0]
+    expected = math.exp(-spacing / (2 * ohms * 0.45e-12))
+    assert ratio == pytest.approx(expected, rel=0.03)
+    assert not log
+
+
+def test_kick_runs_a_short_transient():
+    start = trim.KICK_TIME
+
+    class Recorder:
+        def transient(self, fcode, qcode, stop, step, envelope=None, tones=(), kick=None):
+            self.call = (fcode, qcode, stop, step, envelope, tones, kick)
+            time = np.arange(0, stop, step)
+            after = np.clip(time - start, 0, None)
+            return time, np.exp(-after / 2e-9) * np.sin(2 * np.pi * 6.5e9 * after)
+
+    bench = Recorder()
+    ratio = trim.kick(bench, {"fcode": 9, "qcode": 13, "fc": 6.5e9})
+    spacing = trim.KICK_LATE[0] - trim.KICK_EARLY[0]
+    assert ratio == pytest.approx(math.exp(-spacing / 2e-9), rel=0.03)
+
+    # a 40 ps triangle of 80 mV, 20 steps a period, 3.5 ns after the kick
+    fcode, qcode, stop, step, envelope, tones, kick = bench.call
+    assert (fcode, qcode, envelope, tones) == (9, 13, None, ())
+    assert step == pytest.approx(1 / (20 * 6.5e9))
+    assert start + 3.5e-9 <= stop < start + 3.6e-9
+    times = start + np.array([-0.01e-9, 0.02e-9, 0.05e-9, 3e-9])
+    assert np.interp(times, *np.transpose(kick)) == pytest.approx([0.0, 0.08, 0.0, 0.0])
+
+
+def kicked(values):
+    keys = ("6g5", "7g5", "8g5")
+    results = {key: {"fcode": 8 + i, "qcode": 3 + i} for i, key in enumerate(keys)}
+    return dict(zip(keys, values)), results
+
+
+@pytest.mark.parametrize("values", [(1e-3, 0.2, 1e-4), (0.2, 1e-4, 1e-3), (0.5, 1e-3, 1e-4)])
+def test_worst_kick_takes_the_largest(values):
+    assert trim.worst_kick(*kicked(values)) == max(values)
+
+
+@pytest.mark.parametrize("values, failing", [
+    ((1e-3, 0.51, 1e-4), ["7g5 at f 9 q 4"]),
+    ((1.8, 1e-3, 1e-4), ["6g5 at f 8 q 3"]),
+    ((1e-3, 1e-4, float("nan")), ["8g5 at f 10 q 5"]),
+    ((0.9, 1e-4, 3.0), ["6g5 at f 8 q 3", "8g5 at f 10 q 5"]),
+])
+def test_worst_kick_fails_naming_target_and_codes(values, failing):
+    with pytest.raises(trim.BenchError) as caught:
+        trim.worst_kick(*kicked(values))
+    message = str(caught.value)
+    assert "does not decay" in message
+    assert [name for name in ("6g5 at f 8 q 3", "7g5 at f 9 q 4", "8g5 at f 10 q 5")
+            if name in message] == failing
+
+
+def test_kick_without_record_fails():
+    class Empty:
+        def transient(self, *args, **kwargs):
+            return np.array([0.0, 1e-9]), np.array([0.0, 0.0])
+
+    with pytest.raises(MeasureError):
+        trim.kick(Empty(), {"fcode": 9, "qcode": 13, "fc": 6.5e9})
 
 
 # ---------------------------------------------------------------- figures
@@ -161,7 +271,9 @@ def results(s11, nf):
 def test_trim_figures_take_the_worst(order):
     s11 = [[-18.0, -12.0, -25.0][i] for i in order]
     nf = [[9.0, 11.5, 10.0][i] for i in order]
-    figures = trim.trim_figures(results(s11, nf))
+    figures = trim.trim_figures(results(s11, nf), 0.02)
+    assert tuple(figures) == TRIM_FIGURES
+    assert figures["kick_ratio"] == 0.02
     assert figures["s11_db"] == -12.0
     assert figures["nf_db"] == 11.5
     assert figures["fc_error_8g5_pct"] == pytest.approx(1.0)

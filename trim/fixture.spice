@@ -35,17 +35,18 @@ rtq0     trim_q0_d  trim_q0    1k
 * rf drive for ac and transient runs
 * The AC sources carry the small signal. In the transient deck the
 * behavioural sources in series give the stepped envelope times one or
-* two tones. They stay out of the AC deck, where they stalled the
-* operating point at fast.
+* two tones, plus the differential kick. They stay out of the AC deck,
+* where they stalled the operating point at fast.
 ${rf}vinp     src_p      drive_p    dc 0 ac 0.5
 ${rf}vinn     src_n      drive_n    dc 0 ac 0.5 180
 ${small}vdrivep  drive_p    0          dc 0
 ${small}vdriven  drive_n    0          dc 0
-${tran}bdrivep  drive_p    0          v = 0.5*v(envelope)*(v(tone1)+v(tone2))
-${tran}bdriven  drive_n    0          v = -0.5*v(envelope)*(v(tone1)+v(tone2))
+${tran}bdrivep  drive_p    0          v = 0.5*(v(envelope)*(v(tone1)+v(tone2))+v(kick))
+${tran}bdriven  drive_n    0          v = -0.5*(v(envelope)*(v(tone1)+v(tone2))+v(kick))
 ${tran}venv     envelope   0          dc 0 pwl(0 0 1 0)
 ${tran}vtone1   tone1      0          dc 0 sin(0 1 1g)
 ${tran}vtone2   tone2      0          dc 0 sin(0 0 1g)
+${tran}vkick    kick       0          dc 0 pwl(0 0 1 0)
 
 * rf drive for noise runs
 ${noise}vin      src        0          dc 0 ac 1

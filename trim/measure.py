@@ -52,6 +52,20 @@ def _pair(x, y, x_name, y_name, points=3):
     return axis, values
 
 
+def _transient(time, signal):
+    """Time and real signal of a transient record.
+
+    ngspice can write the last time point twice, so one exact repeat of the
+    final time is dropped before time is checked.
+    """
+    time = _vector(time, "time", complex_ok=False)
+    signal = _vector(signal, "signal")
+    if time.size == signal.size and time.size >= 2 and time[-1] == time[-2]:
+        time, signal = time[:-1], signal[:-1]
+    time, signal = _pair(time, signal, "time", "signal")
+    return time, np.real(signal)
+
+
 def to_db(values):
     magnitude = np.abs(_vector(values, "amplitude"))
     if np.any(magnitude == 0):
@@ -253,8 +267,7 @@ def tone_amplitude(time, signal, freq, start, stop):
     before stop. The record is resampled on a uniform grid first, because
     ngspice steps are not uniform.
     """
-    time, signal = _pair(time, signal, "time", "signal")
-    signal = np.real(signal)
+    time, signal = _transient(time, signal)
     if freq <= 0:
         raise MeasureError(f"tone frequency {freq} is not positive")
     if start < time[0] or stop > time[-1] or not start < stop:
@@ -337,8 +350,9 @@ def ring_ratio(time, signal, kick_time, early=(1e-9, 6e-9), late=(15e-9, 20e-9))
     Amplitude is half the peak-to-peak swing in each window, so an output
     offset does not count.
     """
-    time, signal = _pair(time, signal, "time", "signal")
-    signal = np.real(signal)
+    time, signal = _transient(time, signal)
+    if not 0 <= early[0] < early[1] <= late[0] < late[1]:
+        raise MeasureError(f"windows {early} and {late} after the kick are not in order")
 
     def swing(window):
         start, stop = kick_time + window[0], kick_time + window[1]

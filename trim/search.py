@@ -45,14 +45,23 @@ class Search:
     x 1.03, then the neighbour whose swept fc lies nearer the target is
     kept. The Q code is found on the peak S21, re-centring the frequency
     code at every Q step, because Q moves the peak.
+
+    With a bandwidth bound, every Q code read is also checked on two tones
+    at the target plus and minus half the bound. When both lie within 3 dB
+    of the peak, the bandwidth exceeds the bound, and that code and every
+    lower one are barred, because bandwidth falls as Q rises.
     """
 
-    def __init__(self, device, target, s21_target_db=S21_TARGET_DB,
+    def __init__(self, device, target, s21_target_db=S21_TARGET_DB, bandwidth_bound=None,
                  f_codes=F_CODES, q_codes=Q_CODES, q_start=Q_START, max_rounds=MAX_ROUNDS,
                  trace=None):
+        if bandwidth_bound is not None and not 0 < bandwidth_bound < 2 * target:
+            raise ValueError(f"bandwidth bound {bandwidth_bound!r} Hz does not fit the "
+                             f"target {target:.6g} Hz")
         self.device = device
         self.target = float(target)
         self.s21_target_db = s21_target_db
+        self.bandwidth_bound = bandwidth_bound
         self.f_codes = f_codes
         self.q_codes = q_codes
         self.q_start = q_start
@@ -61,6 +70,7 @@ class Search:
         self.trace = [] if trace is None else trace
         self._tones = {}
         self._sweeps = {}
+        self._widths = {}
 
     # ------------------------------------------------------------ readings
 
@@ -95,6 +105,23 @@ class Search:
             fc, level = self._sweeps[key]
             self.trace.append(f"sweep  f {fcode:2d} q {qcode:2d}  fc {fc / 1e9:8.4f} GHz  {level:7.3f} dB")
         return self._sweeps[key]
+
+    def too_wide(self, fcode, qcode):
+        """True when both bound tones lie within 3 dB of the peak at one code pair."""
+        if self.bandwidth_bound is None:
+            return False
+        key = (fcode, qcode)
+        if key not in self._widths:
+            # ngspice returns a single point for "ac lin 2", so the tones take three
+            half = self.bandwidth_bound / 2
+            sweep = self._ac(fcode, qcode, self.target - half, self.target + half, 3)
+            low, _, high = measure.to_db(sweep.s21)
+            top = self.swept(fcode, qcode)[1]
+            wide = bool(min(low, high) > top - measure.HALF_POWER_DB)
+            self._widths[key] = wide
+            self.trace.append(f"width  f {fcode:2d} q {qcode:2d}  {low - top:8.3f} "
+                              f"{high - top:8.3f} dB from the peak, {'wide' if wide else 'narrow'}")
+        return self._widths[key]
 
     # ------------------------------------------------------------ frequency code
 
@@ -152,15 +179,21 @@ class Search:
     # ------------------------------------------------------------ Q code
 
     def q_search(self, fcode):
-        """Q code whose re-centred peak S21 lies nearest the target level."""
+        """Allowed Q code whose re-centred peak S21 lies nearest the target level."""
         centred = {}
+        wide = {}
 
         def level(qcode):
             nonlocal fcode
             if qcode not in centred:
                 fcode = self.recentre_frequency(fcode, qcode)
                 centred[qcode] = fcode
+                wide[qcode] = self.too_wide(fcode, qcode)
             return self.swept(centred[qcode], qcode)[1]
+
+        def barred(qcode):
+            level(qcode)
+            return any(wide[q] for q in wide if q >= qcode)
 
         code = 0
         bit = 1 << (self.q_codes.bit_length() - 2)
@@ -170,10 +203,26 @@ class Search:
                 code = trial
             bit >>= 1
 
-        candidates = [q for q in (code, code + 1) if q < self.q_codes]
-        misses = [abs(level(q) - self.s21_target_db) for q in candidates]
-        best = candidates[int(np.argmin(misses))]
-        return best, centred[best]
+        candidates = [q for q in (code, code + 1) if q < self.q_codes and not barred(q)]
+        if candidates:
+            misses = [abs(level(q) - self.s21_target_db) for q in candidates]
+            best = candidates[int(np.argmin(misses))]
+            return best, centred[best]
+
+        # every allowed code lies above the level crossing, so the lowest is nearest
+        low, high = code + 1, self.q_codes - 1
+        if barred(high):
+            raise measure.MeasureError(
+                f"the bandwidth exceeds {self.bandwidth_bound / 1e9:.4g} GHz at every Q code "
+                f"up to {high}")
+        while high - low > 1:
+            middle = (low + high) // 2
+            if barred(middle):
+                low = middle
+            else:
+                high = middle
+        self.trace.append(f"bound  q {code} and below too wide, lowest allowed q {high}")
+        return high, centred[high]
 
     # ------------------------------------------------------------ trim
 

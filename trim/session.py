@@ -22,6 +22,13 @@ PROMPT = re.compile(r"^ngspice \d+ -> ")
 SINGULAR = re.compile(r"singular matrix", re.IGNORECASE)
 RECOVERED = re.compile(r"(gmin|source) stepping completed", re.IGNORECASE)
 
+# Failures that a fresh ngspice on the same deck can get past
+CONVERGENCE = re.compile(
+    r"singular matrix|matrix is singular|timestep too small|"
+    r"(no|non-|without) ?convergence|iteration limit|(gmin|source) stepping failed|op failed",
+    re.IGNORECASE)
+STEPPING_FAILED = re.compile(r"(gmin|source) stepping failed", re.IGNORECASE)
+
 
 def first_failure(contents):
     """First line of ngspice output that voids its command, or None."""
@@ -34,7 +41,22 @@ def first_failure(contents):
     return None
 
 
+def convergence_failure(contents):
+    """First line that shows an unrecovered convergence failure, or None."""
+    recovered = any(RECOVERED.search(content) for content in contents)
+    for content in contents:
+        if recovered and (SINGULAR.search(content) or STEPPING_FAILED.search(content)):
+            continue
+        if CONVERGENCE.search(content):
+            return content
+    return None
+
+
 class SimulationError(RuntimeError):
+    pass
+
+
+class ConvergenceError(SimulationError):
     pass
 
 
@@ -61,6 +83,11 @@ def write_spiceinit(folder, pdk_root=None):
     path = Path(folder) / ".spiceinit"
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def vector_alter(device, parameter, values):
+    listed = " ".join(f"{value:.9g}" for value in values)
+    return f"alter @{device}[{parameter}] = [ {listed} ]"
 
 
 # ---------------------------------------------------------------- session
@@ -140,19 +167,21 @@ class Session:
 
         sent = {line.strip() for line in lines} | {f"echo {marker}"}
         contents = [PROMPT.sub("", line).strip() for line in output]
-        failure = first_failure([content for content in contents if content not in sent])
+        contents = [content for content in contents if content not in sent]
+        failure = first_failure(contents)
         if failure is not None:
-            raise SimulationError(
+            cause = convergence_failure(contents)
+            kind = SimulationError if cause is None else ConvergenceError
+            raise kind(
                 f"ngspice failed on '{'; '.join(lines) or 'loading ' + self.deck.name}': "
-                f"{failure}\n(log in {self.log_path})")
+                f"{cause or failure}\n(log in {self.log_path})")
         return "".join(output)
 
     def alter(self, device, value, parameter="dc"):
         self.command(f"alter {device} {parameter} = {value}")
 
     def alter_vector(self, device, parameter, values):
-        listed = " ".join(f"{value:.9g}" for value in values)
-        self.command(f"alter @{device}[{parameter}] = [ {listed} ]")
+        self.command(vector_alter(device, parameter, values))
 
     def run(self, analysis, vectors, output):
         """Run one analysis and write the named vectors to output in the run folder."""
@@ -191,3 +220,86 @@ class Session:
             self.process.wait()
         if not self._log.closed:
             self._log.close()
+
+
+# ---------------------------------------------------------------- restarts
+
+def _setting(line):
+    return line.split("=", 1)[0].strip()
+
+
+class Simulator:
+    """Analyses on one deck, each retried once in a fresh ngspice on a convergence failure.
+
+    A long sequence of alter commands can leave an operating point that
+    does not converge where a fresh start at the same codes does. Every
+    run therefore carries the full state as command lines (alters and
+    options), and a session is sent only the lines that it has not had.
+    """
+
+    def __init__(self, deck, folder, name="ngspice", setup=(), log=None, start=Session):
+        self.deck = deck
+        self.folder = folder
+        self.name = name
+        self.setup = tuple(setup)
+        self.log = [] if log is None else log
+        self.start = start
+        self.starts = 0
+        self.session = None
+        self._sent = {}
+        self._earlier = Counter()
+        self._open()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        if kind is None:
+            self.close()
+        else:
+            self.kill()
+
+    @property
+    def counts(self):
+        return self._earlier + self.session.counts
+
+    def _open(self):
+        name = self.name if self.starts == 0 else f"{self.name}_retry{self.starts}"
+        self.starts += 1
+        self.session = self.start(self.deck, self.folder, name)
+        self._sent = {}
+        if self.setup:
+            try:
+                self.session.command(*self.setup)
+            except SimulationError:
+                self.session.kill()
+                raise
+
+    def _restart(self):
+        self._earlier += self.session.counts
+        self.session.kill()
+        self._open()
+
+    def run(self, state, analysis, vectors, output):
+        """Bring the session to state, run analysis and write vectors to output."""
+        for attempt in (1, 2):
+            try:
+                missing = [line for line in state if self._sent.get(_setting(line)) != line]
+                if missing:
+                    self.session.command(*missing)
+                    self._sent.update((_setting(line), line) for line in missing)
+                return self.session.run(analysis, vectors, output)
+            except ConvergenceError as error:
+                cause = str(error).splitlines()[0]
+                if attempt == 2:
+                    raise SimulationError(
+                        f"'{analysis}' failed again in a fresh ngspice: {cause}") from None
+                self.log.append(f"retry: '{analysis}' in a fresh ngspice "
+                                f"({self.name}_retry{self.starts}) after: {cause}")
+                self._restart()
+
+    def close(self):
+        self.session.close()
+
+    def kill(self):
+        self.session.kill()

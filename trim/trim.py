@@ -9,6 +9,7 @@ import os
 import sys
 from pathlib import Path
 from string import Template
+from time import monotonic
 
 import numpy as np
 
@@ -18,9 +19,10 @@ sys.path.insert(0, str(HERE))
 import measure                                        # noqa: E402
 import search                                         # noqa: E402
 from measure import MeasureError                      # noqa: E402
-from session import Session, SimulationError, write_spiceinit   # noqa: E402
+from session import SimulationError, Simulator, vector_alter, write_spiceinit   # noqa: E402
 
 TARGETS           = {"6g5": 6.5e9, "7g5": 7.5e9, "8g5": 8.5e9}
+BANDWIDTH_BOUNDS  = {"7g5": 1.4e9}
 S11_BAND          = (6.5e9, 8.5e9)
 SOURCE_OHMS       = 100.0
 F_SOURCES         = ("vtf4", "vtf3", "vtf2", "vtf1", "vtf0")
@@ -37,8 +39,19 @@ STEPS_PER_PERIOD  = 40
 TRAN_RELTOL       = 1e-4
 SETTLE_SLACK_DB   = 0.5
 
+# kick after the trim
+# The pins hold their codes from the operating point on, so the kick needs
+# no settling time before it.
+KICK_TIME         = 0.2e-9
+KICK_LEVEL        = 80e-3
+KICK_RISE         = 20e-12
+KICK_EARLY        = (0.5e-9, 1.5e-9)
+KICK_LATE         = (2.5e-9, 3.5e-9)
+KICK_STEPS        = 20
+KICK_LIMIT        = 0.5
+
 # compression staircase
-P1DB_LEVELS       = np.arange(-57.0, -26.0, 3.0)
+P1DB_LEVELS       = np.arange(-48.0, -23.0, 3.0)
 P1DB_STEP_SETTLE  = 2e-9
 P1DB_FIRST_SETTLE = 3e-9
 P1DB_STEP_WINDOW  = 1e-9
@@ -88,6 +101,10 @@ def write_deck(folder, kind, includes):
     return path
 
 
+def code_alters(fcode, qcode, vdig):
+    return [f"alter {source} dc = {level:.6g}" for source, level in trim_levels(fcode, qcode, vdig)]
+
+
 def trim_levels(fcode, qcode, vdig):
     """Source name and level of every trim pin, most significant bit first."""
     levels = []
@@ -104,27 +121,29 @@ def trim_levels(fcode, qcode, vdig):
 # ---------------------------------------------------------------- device under trim
 
 class LoopBench:
-    """pesto_loop in its fixture, held in one ngspice session."""
+    """pesto_loop in its fixture, on one deck kind ('ac' or 'tran')."""
 
-    def __init__(self, session, vdig):
-        self.session = session
+    def __init__(self, kind, folder, includes, vdig, log):
+        setup = ["set wr_singlescale", "set wr_vecnames", "save " + " ".join(AC_VECTORS)]
+        if kind == "tran":
+            setup.append(f"option reltol={TRAN_RELTOL:g}")
+        self.simulator = Simulator(write_deck(folder, kind, includes), folder, f"ngspice_{kind}",
+                                   setup, log)
         self.vdig = vdig
-        self.codes = None
-        session.command("set wr_singlescale", "set wr_vecnames",
-                        "save " + " ".join(AC_VECTORS))
 
-    def set_codes(self, fcode, qcode):
-        if self.codes == (fcode, qcode):
-            return
-        lines = []
-        for source, level in trim_levels(fcode, qcode, self.vdig):
-            lines.append(f"alter {source} dc = {level:.6g}")
-        self.session.command(*lines)
-        self.codes = (fcode, qcode)
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        self.simulator.__exit__(kind, value, trace)
+
+    @property
+    def counts(self):
+        return self.simulator.counts
 
     def ac(self, fcode, qcode, start, stop, points):
-        self.set_codes(fcode, qcode)
-        path = self.session.run(f"ac lin {points} {start:.9g} {stop:.9g}", AC_VECTORS, "ac.txt")
+        path = self.simulator.run(code_alters(fcode, qcode, self.vdig),
+                                  f"ac lin {points} {start:.9g} {stop:.9g}", AC_VECTORS, "ac.txt")
         data = measure.read_wrdata(path)
         return search.Sweep(
             np.real(measure.column(data, "frequency")),
@@ -133,16 +152,21 @@ class LoopBench:
             measure.differential_s11(measure.column(data, "v(in_p)"),
                                      measure.column(data, "v(in_n)")))
 
-    def transient(self, fcode, qcode, envelope, tones, stop, step):
-        """One transient with a PWL envelope on up to two tones (frequency, amplitude)."""
-        self.set_codes(fcode, qcode)
-        tones = list(tones) + [(tones[0][0], 0.0)] * (2 - len(tones))
-        self.session.alter_vector("venv", "pwl", np.ravel(envelope))
+    def transient(self, fcode, qcode, stop, step, envelope=None, tones=(), kick=None):
+        """One transient with a PWL envelope on up to two tones (frequency, amplitude)
+        and a PWL kick, each silent unless given."""
+        silent = [(0.0, 0.0), (stop, 0.0)]
+        envelope = silent if envelope is None else envelope
+        kick = silent if kick is None else kick
+        tones = list(tones) + [(tones[0][0] if tones else 1e9, 0.0)] * (2 - len(tones))
+
+        state = code_alters(fcode, qcode, self.vdig)
+        state.append(vector_alter("venv", "pwl", np.ravel(envelope)))
         for name, (freq, amplitude) in zip(("vtone1", "vtone2"), tones):
-            self.session.alter_vector(name, "sin", (0.0, amplitude, freq))
-        self.session.command(f"option reltol={TRAN_RELTOL:g}")
-        path = self.session.run(f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
-                                ("v(out_p)", "v(out_n)"), "tran.txt")
+            state.append(vector_alter(name, "sin", (0.0, amplitude, freq)))
+        state.append(vector_alter("vkick", "pwl", np.ravel(kick)))
+        path = self.simulator.run(state, f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+                                  ("v(out_p)", "v(out_n)"), "tran.txt")
         data = measure.read_wrdata(path)
         time = np.real(measure.column(data, "time"))
         differential = np.real(measure.column(data, "v(out_p)") - measure.column(data, "v(out_n)"))
@@ -166,17 +190,16 @@ def characterize(bench, trimmed):
     }
 
 
-def noise_figures(folder, includes, vdig, temp_c, results):
+def noise_figures(folder, includes, vdig, temp_c, results, log):
     """NF at each trimmed centre, from .noise in a session of its own."""
     deck = write_deck(folder, "noise", includes)
     figures = {}
-    with Session(deck, folder, "ngspice_noise") as noise:
-        noise.command("set wr_singlescale", "set wr_vecnames")
+    with Simulator(deck, folder, "ngspice_noise", ["set wr_singlescale", "set wr_vecnames"],
+                   log) as noise:
         for key, result in results.items():
             fcode, qcode, fc = result["fcode"], result["qcode"], result["fc"]
-            noise.command(*(f"alter {source} dc = {level:.6g}"
-                            for source, level in trim_levels(fcode, qcode, vdig)))
-            path = noise.run(f"noise v(out_p,out_n) vin lin 1 {fc:.9g} {fc:.9g}",
+            path = noise.run(code_alters(fcode, qcode, vdig),
+                             f"noise v(out_p,out_n) vin lin 1 {fc:.9g} {fc:.9g}",
                              ("onoise_spectrum", "inoise_spectrum"), "noise.txt")
             data = measure.read_wrdata(path)
             frequency = np.real(measure.column(data, "frequency"))
@@ -193,6 +216,26 @@ def noise_figures(folder, includes, vdig, temp_c, results):
                     f"{result['s21_db']:.2f} dB from AC")
             figures[key] = measure.noise_figure_from_spectra(onoise, inoise, temp_c, SOURCE_OHMS)
     return figures
+
+
+def kick(bench, result):
+    """Ring late after a differential kick at the trimmed codes over that early after it."""
+    step = 1.0 / (result["fc"] * KICK_STEPS)
+    stop = KICK_TIME + KICK_LATE[1] + 2 * step
+    pulse = [(0.0, 0.0), (KICK_TIME, 0.0), (KICK_TIME + KICK_RISE, KICK_LEVEL),
+             (KICK_TIME + 2 * KICK_RISE, 0.0), (stop, 0.0)]
+    time, differential = bench.transient(result["fcode"], result["qcode"], stop, step, kick=pulse)
+    return measure.ring_ratio(time, differential, KICK_TIME, KICK_EARLY, KICK_LATE)
+
+
+def worst_kick(ratios, results):
+    """Largest ring ratio, after failing on every target whose ring does not decay."""
+    growing = [f"{key} at f {results[key]['fcode']} q {results[key]['qcode']} reads {ratio:.4g}"
+               for key, ratio in ratios.items() if not ratio <= KICK_LIMIT]
+    if growing:
+        raise BenchError(f"the ring after a kick does not decay below {KICK_LIMIT:g} of its "
+                         f"early swing: " + ", ".join(growing))
+    return max(ratios.values())
 
 
 def compression(bench, result):
@@ -215,8 +258,8 @@ def compression(bench, result):
         start = stop
     envelope.append((stop + 2 * step, amplitude))
 
-    time, differential = bench.transient(result["fcode"], result["qcode"], envelope,
-                                         [(fc, 1.0)], stop + 2 * step, step)
+    time, differential = bench.transient(result["fcode"], result["qcode"], stop + 2 * step, step,
+                                         envelope, [(fc, 1.0)])
     gains = [float(measure.to_db(2.0 * measure.tone_amplitude(time, differential, fc, *span)
                                  / amplitude)[0])
              for span, amplitude in zip(windows, amplitudes)]
@@ -237,14 +280,13 @@ def intercept(bench, result):
     step = 1.0 / (high * STEPS_PER_PERIOD)
     envelope = [(0.0, 0.0), (BIAS_SETTLE, 0.0), (BIAS_SETTLE + RAMP, 1.0), (stop + 2 * step, 1.0)]
 
-    time, differential = bench.transient(result["fcode"], result["qcode"], envelope,
-                                         [(low, amplitude), (high, amplitude)], stop + 2 * step,
-                                         step)
+    time, differential = bench.transient(result["fcode"], result["qcode"], stop + 2 * step, step,
+                                         envelope, [(low, amplitude), (high, amplitude)])
 
     return measure.two_tone_iip3_dbm(time, differential, low, high, start, stop, IIP3_LEVEL_DBM)
 
 
-def trim_figures(results):
+def trim_figures(results, kick_ratio):
     figures = {}
     for key, result in results.items():
         figures[f"fc_error_{key}_pct"] = 100.0 * (result["fc"] - TARGETS[key]) / TARGETS[key]
@@ -254,6 +296,7 @@ def trim_figures(results):
     figures["q_7g5"] = results["7g5"]["fc"] / results["7g5"]["bw"]
     figures["s11_db"] = max(result["s11_db"] for result in results.values())
     figures["nf_db"] = max(result["nf_db"] for result in results.values())
+    figures["kick_ratio"] = kick_ratio
     return figures
 
 
@@ -284,7 +327,6 @@ def run(mode, dut_files, report):
     vdig, temp_c = env["SIGNOFF_VDIG"], env["SIGNOFF_TEMP"]
 
     write_spiceinit(folder, env["PDK_ROOT"])
-    deck = write_deck(folder, "ac", includes)
 
     cases = {"trim": {key: (TARGETS[key], search.S21_TARGET_DB) for key in TARGETS},
              "p1db": {**{key: (TARGETS[key], search.S21_TARGET_DB) for key in TARGETS},
@@ -293,44 +335,62 @@ def run(mode, dut_files, report):
 
     results = {}
     figures = {}
-    with Session(deck, folder, "ngspice_ac") as ac_session:
-        bench = LoopBench(ac_session, vdig)
+    counts = {}
+    started = monotonic()
+    with LoopBench("ac", folder, includes, vdig, report) as bench:
         for key, (target, level) in cases.items():
             report.append(f"--- {key}")
-            trimmed = search.Search(bench, target, s21_target_db=level, trace=report).run()
+            trimmed = search.Search(bench, target, s21_target_db=level,
+                                    bandwidth_bound=BANDWIDTH_BOUNDS.get(key),
+                                    trace=report).run()
             report.append(f"trimmed {key}: f {trimmed.fcode} q {trimmed.qcode} after "
                           f"{trimmed.rounds} rounds and {trimmed.runs} ac runs")
             results[key] = {"fcode": trimmed.fcode, "qcode": trimmed.qcode,
                             **characterize(bench, trimmed)}
             report.append(f"measured {key}: " + ", ".join(
                 f"{name} {value:.6g}" for name, value in results[key].items()))
+        counts.update(bench.counts)
+    timing = {"ac": monotonic() - started}
 
-        counts = dict(ac_session.counts)
+    # the kick comes before the figures, because an oscillating part has none
+    started = monotonic()
+    with LoopBench("tran", folder, includes, vdig, report) as bench:
+        ratios = {}
+        for key, result in results.items():
+            ratios[key] = kick(bench, result)
+            report.append(f"kick {key}: f {result['fcode']} q {result['qcode']}, "
+                          f"ring ratio {ratios[key]:.4g}")
+        kick_ratio = worst_kick(ratios, results)
+        timing["kick"] = monotonic() - started
 
-    if mode in ("p1db", "iip3"):
-        with Session(write_deck(folder, "tran", includes), folder, "ngspice_tran") as tran_session:
-            bench = LoopBench(tran_session, vdig)
-            if mode == "p1db":
-                p1db = {}
-                for key, result in results.items():
-                    p1db[key], gains = compression(bench, result)
-                    report.append(f"p1db {key}: {p1db[key]:.3f} dBm, gains "
-                                  + " ".join(f"{gain:.2f}" for gain in gains))
-                figures = p1db_figures(p1db)
-            else:
-                value, sides = intercept(bench, results["7g5"])
-                report.append(f"iip3 7g5: low side {sides['low']:.3f}, high side "
-                              f"{sides['high']:.3f} dBm")
-                figures = {"iip3_dbm": value}
-            for kind, count in tran_session.counts.items():
-                counts[kind] = counts.get(kind, 0) + count
+        started = monotonic()
+        if mode == "p1db":
+            p1db = {}
+            for key, result in results.items():
+                p1db[key], gains = compression(bench, result)
+                report.append(f"p1db {key}: {p1db[key]:.3f} dBm, gains "
+                              + " ".join(f"{gain:.2f}" for gain in gains))
+            figures = p1db_figures(p1db)
+        elif mode == "iip3":
+            value, sides = intercept(bench, results["7g5"])
+            report.append(f"iip3 7g5: low side {sides['low']:.3f}, high side "
+                          f"{sides['high']:.3f} dBm")
+            figures = {"iip3_dbm": value}
+        for kind, count in bench.counts.items():
+            counts[kind] = counts.get(kind, 0) + count
+        if mode != "trim":
+            timing[mode] = monotonic() - started
 
     if mode == "trim":
-        for key, value in noise_figures(folder, includes, vdig, temp_c, results).items():
+        started = monotonic()
+        for key, value in noise_figures(folder, includes, vdig, temp_c, results, report).items():
             results[key]["nf_db"] = value
             report.append(f"nf {key}: {value:.3f} dB")
-        figures = trim_figures(results)
+        timing["noise"] = monotonic() - started
+        figures = trim_figures(results, kick_ratio)
 
+    report.append("wall time: " + ", ".join(f"{phase} {seconds:.1f} s"
+                                            for phase, seconds in timing.items()))
     report.append("ngspice runs in the trim session: "
                   + ", ".join(f"{kind} {count}" for kind, count in sorted(counts.items())))
     return figures

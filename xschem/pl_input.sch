@@ -17,7 +17,7 @@ C {iopin.sym} -400 -320 0 1 {name=p7 lab=fbp}
 C {iopin.sym} -400 -300 0 1 {name=p8 lab=fbn}
 C {ipin.sym} -400 -280 0 0 {name=p9 lab=vcb}
 C {ipin.sym} -400 -260 0 0 {name=p10 lab=vfb}
-C {ipin.sym} -400 -240 0 0 {name=p11 lab=vbn}
+C {ipin.sym} -400 -240 0 0 {name=p11 lab=vbs}
 C {iopin.sym} -400 -220 0 1 {name=p12 lab=ftail}
 
 T {------------------------------------------------------------
@@ -53,15 +53,16 @@ C {lab_pin.sym} -80 190 0 1 {name=l13 lab=n1n}
 C {lab_pin.sym} -120 220 0 0 {name=l14 lab=vcb}
 C {lab_pin.sym} -80 250 0 1 {name=l15 lab=rf_inn}
 C {lab_pin.sym} -80 220 0 1 {name=l16 lab=vss}
-T {0.52 mA sink, 10.4 unit cells of 50 uA} -200 300 0 0 0.15 0.15 {}
+T {0.52 mA sink from the rsil reference, 10.4 unit cells,
+so 1/gm follows R1} -200 300 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 360 0 0 {name=MSP l=0.5u w=52u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 330 0 1 {name=l17 lab=rf_inp}
-C {lab_pin.sym} -320 360 0 0 {name=l18 lab=vbn}
+C {lab_pin.sym} -320 360 0 0 {name=l18 lab=vbs}
 C {lab_pin.sym} -280 390 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} -280 360 0 1 {name=l20 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 360 0 0 {name=MSN l=0.5u w=52u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 330 0 1 {name=l21 lab=rf_inn}
-C {lab_pin.sym} -120 360 0 0 {name=l22 lab=vbn}
+C {lab_pin.sym} -120 360 0 0 {name=l22 lab=vbs}
 C {lab_pin.sym} -80 390 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} -80 360 0 1 {name=l24 lab=vss}
 
@@ -80,11 +81,12 @@ C {lab_pin.sym} 420 -90 0 1 {name=l29 lab=n1n}
 C {lab_pin.sym} 380 -60 0 0 {name=l30 lab=fbn}
 C {lab_pin.sym} 420 -30 0 1 {name=l31 lab=efn[1:0]}
 C {lab_pin.sym} 420 -60 0 1 {name=l32 lab=vss}
-T {48 ohm a unit: low G_fb for gain against Q, and linear range for P1dB} 300 20 0 0 0.15 0.15 {}
-C {sg13g2_pr/rsil.sym} 200 60 0 0 {name=RDP[1:0] w=2e-6 l=5.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {29 ohm a unit: G_fb sets S21 at the bandwidth bound,
+and a larger G_fb costs noise and Q} 300 20 0 0 0.15 0.15 {}
+C {sg13g2_pr/rsil.sym} 200 60 0 0 {name=RDP[1:0] w=2e-6 l=7e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 30 0 0 {name=l33 lab=efp[1:0]}
 C {lab_pin.sym} 200 90 0 0 {name=l34 lab=ftail}
-C {sg13g2_pr/rsil.sym} 400 60 0 0 {name=RDN[1:0] w=2e-6 l=5.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 400 60 0 0 {name=RDN[1:0] w=2e-6 l=7e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 30 0 0 {name=l35 lab=efn[1:0]}
 C {lab_pin.sym} 400 90 0 0 {name=l36 lab=ftail}
 T {2 kohm base bias: high against the n3 drive through the 1 pF coupling} 300 140 0 0 0.15 0.15 {}
