@@ -11,17 +11,17 @@ pesto-loop design review
 
 pesto-loop is an inductorless active recursive bandpass filter for 6.5 to 8.5 GHz in IHP SG13G2.
 The common-base input pair (8 npn13G2 units a side) and the feedback pair (2 units a side, with
-48 ohm of rsil per unit emitter) share the 150 ohm R1 loads at n1. pl_gain drives n2 through R2 of
-96 ohm, and its tail stays at 4 mA at every code. The third pole of the loop sits at the emitters
-of the feedback followers (2 units a side), each loaded by a MIM capacitor C3 of about 150 fF and
-the 23 fF drain of the DAC mirror.
+29 ohm of rsil per unit emitter) share the 150 ohm rsil loads R1 at n1. pl_gain is an 8-unit pair
+a side with 56 ohm of rppd per unit emitter, on a 6 mA tail and 100 ohm rppd loads R2. The third
+pole of the loop sits at the emitters of the feedback followers (6 units a side), each loaded by a
+MIM capacitor C3. The output followers drive 50 ohm with no series resistor.
 
-pl_fdac tunes that pole through the followers' current, from 79 uA to about 710 uA a side, through
-a PMOS turn-around and an NMOS mirror a side. The feedback tail rises with the code, at 1.33 mA
-plus twice the followers' increase. pl_fdac has two segments, and trim_f4 gates extra cells in
-series with each lower bit, so the steps are larger in the upper half of the code range. pl_qdac
-is a plain gate-voltage DAC for the Q device (one sg13_hv_pmos of w=60u l=0.45u across n2), and
-iref is a constant current.
+pl_bias makes the sink gate voltages from two ΔVBE cores: the CB sinks and the fixed feedback
+tail take a current of ΔVBE over rsil, pl_gain's tail one over rppd, and the output sinks and the
+Q DAC a copy of iref. pl_fdac is one segmented DAC on a blend of iref and the rppd reference,
+mirrored to both followers and twice into the feedback tail, with four segments selected by
+trim_f4 and trim_f3. pl_qdac sets the gate of the Q device (one sg13_hv_pmos of w=160u l=0.45u
+across n2).
 
 The plan was reviewed against the specification before any circuit work, by reading and by hand
 calculation with the kit's model cards, and again after each revision. Every finding came with a
@@ -73,6 +73,24 @@ taken from the first-cut measurements.
    "S3", "A directly driven linear 5-bit DAC makes its largest relative step at code 0, so a 1.8:1 span pushes that step above 3%.", "fc_error rows", "pl_fdac has two segments, and trim_f4 gates extra cells in series with each lower bit.", "make tune-sweep at tt and the tunesweep bench at every corner", "partly fixed and open: the largest step is 3.3 to 3.6%"
    "S4", "The threshold falls and then rises across the codes, so a feedback tail scaled with the followers' current widens the loop-gain spread.", "kick at fast, bw_7g5 and s21 rows at slow", "The tail has a fixed offset of 1.33 mA and rises with the code, and the spread is measured at codes 0, 15 and 31.", "loopgain at codes 0, 15 and 31 at every corner", "fixed: with the tail rising with the code, the spread over codes is 1.2:1 at each corner, within the 1.5:1 budget"
 
+3a Review of the revision after the first circuit
+================================================
+
+The revision that followed the first circuit was reviewed once more, by reading and by hand
+calculation against the first circuit's figures (R20 to R24). Table 2a gives each case with its
+state in the revised circuit. Figures are on the schematic at tt unless stated, from the benches
+named.
+
+.. csv-table:: Table 2a. Findings on the revision
+   :header: "Case", "Failing case", "Severity", "Fix", "Covered by", "Status"
+   :widths: 5, 28, 12, 27, 14, 14
+
+   "R20", "Heavy emitter degeneration for ratio gains needs 0.46 V on R1 and 0.54 V on R2, where 0.19 and 0.28 V fit at slow.", "s21 rows, bw_7g5, trimmed fc rows, kick", "Tails from ΔVBE over the load's own material with light degeneration. pl_gain has 8 units, 56 ohm of rppd a unit and a 0.3 V load drop. The feedback pair keeps 2 units, because 4 raised the feedback transconductance and with it Q at 15 dB (design failures, section 11).", "loopgain at the locked corners, kick, and make crossings", "built; loop-gain spread over the crossings not yet recorded"
+   "R21", "An interpolating feedback pair's small half carries most of the loop signal and costs about 1.1 dB of gain at -36 dBm.", "p1db", "Not built. The follower-pole scheme stays.", "p1db at every corner", "holds: P1dB -33.8 to -34.2 dBm at tt"
+   "R22", "With the output resistor shorted the trim lands at Q near 5, a bandwidth of 1.57 GHz at fast, and S21 at a given Q moves about 2 dB each way over the crossings.", "bw_7g5", "The Q search stops where the bandwidth at 7.5 GHz would pass 1.4 GHz, and the CB pair runs on ΔVBE over rsil.", "unit tests of the bounded Q search, the bw_7g5 and s21 rows", "bound built and tested; the S21 spread at a given Q remains (design failures, section 11)"
+   "R23", "The crossings need a span of 2.24 to 2.32:1 with R1 in rsil, more than the scheme's 1.78:1.", "wastes work", "None within rsil loads. The frequency reference is a blend of iref and ΔVBE over rppd.", "fc_drift own row and make crossings", "open: the blend is not yet chosen by the crossing runs"
+   "R24", "A curved tune law cannot keep steps below 3% with one gated segment.", "trimmed fc rows", "Four segments selected by trim_f4 and trim_f3, fitted to the measured curve.", "tune_step own row, tunesweep bench", "fixed at tt: largest step 2.71%"
+
 4 Coverage
 ==========
 
@@ -106,6 +124,10 @@ which gate nothing. Table 3 lists each cover and whether it exists in the first 
    "settle, trim pins stepped with real edges", "tt, slow, fast", "exists"
    "tune at -40 C and 85 C on each process set", "tt, slow, fast", "exists"
    "planted pl_fdac fault and planted layout fault", "tt, slow, fast", "still to come"
+   "drift, fc at -40 C and 85 C against 27 C, and fc against supply", "tt, slow, fast", "exists"
+   "startup, bias outputs after a vcc ramp", "tt, slow, fast", "exists"
+   "trim's own kick at the final codes", "tt, slow, fast", "exists"
+   "make crossings, benches at the crossings of process, passives, supply and temperature", "seven crossings", "exists, not part of CI"
 
 The rows that the specification judges on the extracted layout are measured on the schematic only
 until the three drawn cells are extracted.

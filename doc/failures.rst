@@ -150,3 +150,85 @@ run converge, and it is set once for every simulation in the sign-off
 configuration. The behavioural drive sources of the trim deck also
 stalled the operating point, so they now stand only in its transient
 deck.
+
+11 Compression with the gain inside the loop
+============================================
+
+The first circuit compressed near -41 dBm because every loop device
+carried the circulating current on too little bias, and the 32 ohm output
+resistors cost 3.3 dB after the loop, so the trim had to run Q near 7.
+The revision was sized on a copy of the core with ideal tuning currents
+and an ideal Q gate voltage at tt (exploration outside CI, P1dB from the
+same staircase as the p1db bench). Table 2 gives the steps.
+
+.. csv-table:: Table 2. Compression steps on the exploration copy, 7.5 GHz, tt
+   :header: "Change", "Q at the trim", "P1dB", "NF"
+   :widths: 46, 14, 14, 14
+
+   "first circuit's core, output resistor shorted, bandwidth bound 1.4 GHz", "5.4", "-36.3 dBm", "11.6 dB"
+   "pl_gain 8 units, 6 mA, 96 ohm rsil load, no degeneration", "9.0", "-42.0 dBm", "11.3 dB"
+   "the same with a 160 um Q device", "5.4", "-36.4 dBm", "11.4 dB"
+   "pl_gain on a 100 ohm rppd load with 56 ohm rppd a unit", "5.6", "-34.0 dBm", "11.6 dB"
+   "feedback pair 4 units, twice the tail", "6.1 to 6.5", "-34.3 to -36.1 dBm", "11.9 to 12.5 dB"
+   "followers 6 units a side (8.5 GHz target)", "6.4", "-34.2 dBm", "11.5 dB"
+
+With the output resistor shorted, S21 at the bandwidth bound is set by
+the feedback transconductance alone, so a larger feedback pair raised Q
+at 15 dB and cost both compression and noise. The feedback pair keeps
+2 units a side, with 29 ohm of rsil a unit, against the 4 units of the
+revised plan. On transistors the design gives -33.8, -34.2 and
+-33.85 dBm at the three targets at tt (p1db bench, nominal part), and an
+NF of 11.84 dB worst (trim bench, nominal part).
+
+The breakdown at -36 dBm on the exploration copy at the 7.5 GHz trim,
+from the node swings, is about 0.07 for the CB pair, 0.32 for the
+feedback pair, 0.39 for pl_gain's pair and 0.52 for the followers, as
+signal current over bias. pl_gain and the followers stay above the 0.3
+that the revised plan aims at, and the followers cannot go below it at
+their own pole.
+
+At the slow and fast corners the exploration copy, with its tails
+scaled as the ΔVBE references scale them, gave S21 of 16.9 dB at the
+bandwidth bound at fast and needed Q 6.2 for 15 dB at slow, with P1dB
+of -36.2 dBm there. S21 at a given Q still moves about 2 dB each way
+over the corners, so the bound that protects the bandwidth at fast costs
+compression at slow.
+
+12 DAC size and simulation time
+===============================
+
+The first hand-drawn DACs placed every unit as a five- or ten-device
+series stack with its own switch, which took pl_fdac and pl_qdac from
+231 to 999 devices and an AC run of the macro from 2.5 s to 13 s,
+mostly in the operating point. pl_fdac now has one DAC for both
+followers (mirrored to ifp and ifn, and twice into the feedback tail),
+one long device a unit cell and one switch chain a group (126 devices).
+The Q cell is one long device behind its switch.
+
+The first Q cell with one w=2.7u l=5u device carried 2.3 times the
+current of the old stack, so the replica resistor pulled vrep down and
+vq stayed between 0.06 and 0.09 V at every code. The trim then found
+the bandwidth above 1.4 GHz at every Q code. The cell is now w=1.2u per
+finger, and vq runs from 0.17 V at code 0 to 0.45 V at code 14 and
+1.0 V at code 15 at tt, within 20 mV of the old cells.
+
+13 Bias simulation time
+=======================
+
+The first ΔVBE bias used 8 against 64 units in each core and a 64-unit
+copy for the base levels, 139 npn13G2 devices, which tripled the time of
+an AC run of the macro (3.2 s to 9.8 s). The cores are now 2 against 16
+units, which keeps the ratio of 8 and the mirrors, and the bias bench at
+slow and at ss devices with wcs passives, 85 C and 1.43 V gives the same
+unit currents within 1%. An AC run takes 6.5 s. The reference's own
+mismatch is larger with fewer units, and the trim takes it out.
+
+14 Frequency law
+================
+
+With the new core the old two-segment law reached steps of 3.8% at
+codes 16 and 17. The DAC is now four segments, selected by trim_f4 and
+trim_f3, with a least step of 1, 2, 3 and 6 unit cells, following the
+measured curve, which needs about 7% more current a code for even steps
+in fc. The tunesweep bench at tt gives 5.17 to 9.14 GHz with a largest
+step of 2.71%.

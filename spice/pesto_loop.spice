@@ -7,24 +7,21 @@
 + trim_q3 trim_q2 trim_q1 trim_q0 iref vcc vss
 
 * loop core
-xcore   vcc vss rf_inp rf_inn n2p n2n ifp ifn itail vcb vfb vbs vbp vq pl_core
+xcore   vcc vss rf_inp rf_inn n2p n2n ifp ifn itail vcb vfb vbn vq pl_core
 
 * output followers
 xoutbuf vcc vss n2p n2n rf_outp rf_outn vbn pl_outbuf
 
 * frequency and Q DACs
-xfdac   vcc vss trim_f4 trim_f3 trim_f2 trim_f1 trim_f0 vbf vbs ifp ifn itail pl_fdac
+xfdac   vcc vss trim_f4 trim_f3 trim_f2 trim_f1 trim_f0 vbn ifp ifn itail pl_fdac
 xqdac   vcc vss trim_q3 trim_q2 trim_q1 trim_q0 vbn vq pl_qdac
 
 * bias
-xbias   vcc vss iref vbn vbs vbp vbf vcb vfb pl_bias
+xbias   vcc vss iref vbn vcb vfb pl_bias
 
 * wire-load estimates
 * Plain capacitors stand for routing until the blocks are drawn and extracted.
-cw_vbn  vbn  vss 40f
-cw_vbs  vbs  vss 30f
-cw_vbp  vbp  vss 30f
-cw_vbf  vbf  vss 20f
+cw_vbn  vbn  vss 60f
 cw_vcb  vcb  vss 10f
 cw_vfb  vfb  vss 10f
 cw_vq   vq   vss 10f

@@ -17,7 +17,7 @@ C {iopin.sym} -400 -320 0 1 {name=p7 lab=n3p}
 C {iopin.sym} -400 -300 0 1 {name=p8 lab=n3n}
 C {iopin.sym} -400 -280 0 1 {name=p9 lab=fbp}
 C {iopin.sym} -400 -260 0 1 {name=p10 lab=fbn}
-C {ipin.sym} -400 -240 0 0 {name=p11 lab=vbp}
+C {ipin.sym} -400 -240 0 0 {name=p11 lab=vbn}
 
 T {------------------------------------------------------------
 differential pair, 8 units a side
@@ -34,18 +34,18 @@ C {lab_pin.sym} -80 -70 0 1 {name=l5 lab=n2p}
 C {lab_pin.sym} -120 -40 0 0 {name=l6 lab=n1n}
 C {lab_pin.sym} -80 -10 0 1 {name=l7 lab=gen[7:0]}
 C {lab_pin.sym} -80 -40 0 1 {name=l8 lab=vss}
-T {56 ohm rppd a unit, about 7 ohm a side:
+T {45 ohm rppd a unit, about 6 ohm a side:
 degeneration of the load's material, so the gain is a ratio} 0 10 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} -300 40 0 0 {name=REP[7:0] w=5e-6 l=0.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -300 40 0 0 {name=REP[7:0] w=5e-6 l=0.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 10 0 0 {name=l37 lab=gep[7:0]}
 C {lab_pin.sym} -300 70 0 0 {name=l38 lab=gtail}
-C {sg13g2_pr/rppd.sym} -100 40 0 0 {name=REN[7:0] w=5e-6 l=0.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -100 40 0 0 {name=REN[7:0] w=5e-6 l=0.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 10 0 0 {name=l39 lab=gen[7:0]}
 C {lab_pin.sym} -100 70 0 0 {name=l40 lab=gtail}
-T {6 mA tail from the rppd reference, 120 unit cells} -200 100 0 0 0.15 0.15 {}
+T {6 mA tail, 120 unit cells of 50 uA} -200 100 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 140 0 0 {name=MT l=0.5u w=600u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 110 0 1 {name=l9 lab=gtail}
-C {lab_pin.sym} -220 140 0 0 {name=l10 lab=vbp}
+C {lab_pin.sym} -220 140 0 0 {name=l10 lab=vbn}
 C {lab_pin.sym} -180 170 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} -180 140 0 1 {name=l12 lab=vss}
 
@@ -71,14 +71,14 @@ C {lab_pin.sym} -200 430 0 0 {name=l20 lab=vss}
 T {------------------------------------------------------------
 feedback followers and tuned pole n3
 ------------------------------------------------------------} 100 -160 0 0 0.2 0.2 {}
-T {6 units: their base resistance noise reaches n1 through
-the feedback pair, and re/6 widens the n3 range} 300 -120 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 200 -40 0 0 {name=QFFP[5:0] model=npn13G2 spiceprefix=X Nx=1}
+T {8 units: their base resistance noise reaches n1 through
+the feedback pair, and re/8 widens the n3 range} 300 -120 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 200 -40 0 0 {name=QFFP[7:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 220 -70 0 1 {name=l21 lab=vcc}
 C {lab_pin.sym} 180 -40 0 0 {name=l22 lab=n2p}
 C {lab_pin.sym} 220 -10 0 1 {name=l23 lab=n3p}
 C {lab_pin.sym} 220 -40 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 400 -40 0 0 {name=QFFN[5:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 400 -40 0 0 {name=QFFN[7:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 420 -70 0 1 {name=l25 lab=vcc}
 C {lab_pin.sym} 380 -40 0 0 {name=l26 lab=n2n}
 C {lab_pin.sym} 420 -10 0 1 {name=l27 lab=n3n}

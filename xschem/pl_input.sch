@@ -17,7 +17,7 @@ C {iopin.sym} -400 -320 0 1 {name=p7 lab=fbp}
 C {iopin.sym} -400 -300 0 1 {name=p8 lab=fbn}
 C {ipin.sym} -400 -280 0 0 {name=p9 lab=vcb}
 C {ipin.sym} -400 -260 0 0 {name=p10 lab=vfb}
-C {ipin.sym} -400 -240 0 0 {name=p11 lab=vbs}
+C {ipin.sym} -400 -240 0 0 {name=p11 lab=vbn}
 C {iopin.sym} -400 -220 0 1 {name=p12 lab=ftail}
 
 T {------------------------------------------------------------
@@ -53,16 +53,15 @@ C {lab_pin.sym} -80 190 0 1 {name=l13 lab=n1n}
 C {lab_pin.sym} -120 220 0 0 {name=l14 lab=vcb}
 C {lab_pin.sym} -80 250 0 1 {name=l15 lab=rf_inn}
 C {lab_pin.sym} -80 220 0 1 {name=l16 lab=vss}
-T {0.52 mA sink from the rsil reference, 10.4 unit cells,
-so 1/gm follows R1} -200 300 0 0 0.15 0.15 {}
+T {0.52 mA sink, 10.4 unit cells of 50 uA} -200 300 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 360 0 0 {name=MSP l=0.5u w=52u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 330 0 1 {name=l17 lab=rf_inp}
-C {lab_pin.sym} -320 360 0 0 {name=l18 lab=vbs}
+C {lab_pin.sym} -320 360 0 0 {name=l18 lab=vbn}
 C {lab_pin.sym} -280 390 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} -280 360 0 1 {name=l20 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 360 0 0 {name=MSN l=0.5u w=52u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 330 0 1 {name=l21 lab=rf_inn}
-C {lab_pin.sym} -120 360 0 0 {name=l22 lab=vbs}
+C {lab_pin.sym} -120 360 0 0 {name=l22 lab=vbn}
 C {lab_pin.sym} -80 390 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} -80 360 0 1 {name=l24 lab=vss}
 
