@@ -168,33 +168,67 @@ same staircase as the p1db bench). Table 2 gives the steps.
    "first circuit's core, output resistor shorted, bandwidth bound 1.4 GHz", "5.4", "-36.3 dBm", "11.6 dB"
    "pl_gain 8 units, 6 mA, 96 ohm rsil load, no degeneration", "9.0", "-42.0 dBm", "11.3 dB"
    "the same with a 160 um Q device", "5.4", "-36.4 dBm", "11.4 dB"
-   "pl_gain on a 100 ohm rppd load with 56 ohm rppd a unit", "5.6", "-34.0 dBm", "11.6 dB"
+   "pl_gain on a 100 ohm rppd load with 56 ohm of rppd a unit", "5.6", "-34.0 dBm", "11.6 dB"
    "feedback pair 4 units, twice the tail", "6.1 to 6.5", "-34.3 to -36.1 dBm", "11.9 to 12.5 dB"
    "followers 6 units a side (8.5 GHz target)", "6.4", "-34.2 dBm", "11.5 dB"
 
 With the output resistor shorted, S21 at the bandwidth bound is set by
-the feedback transconductance alone, so a larger feedback pair raised Q
-at 15 dB and cost both compression and noise. The feedback pair keeps
+the feedback transconductance, so a larger feedback pair raised Q at
+15 dB and cost both compression and noise. The feedback pair keeps
 2 units a side, with 29 ohm of rsil a unit, against the 4 units of the
-revised plan. On transistors the design gives -33.8, -34.2 and
--33.85 dBm at the three targets at tt (p1db bench, nominal part), and an
-NF of 11.84 dB worst (trim bench, nominal part).
+revised plan.
 
 The breakdown at -36 dBm on the exploration copy at the 7.5 GHz trim,
 from the node swings, is about 0.07 for the CB pair, 0.32 for the
 feedback pair, 0.39 for pl_gain's pair and 0.52 for the followers, as
 signal current over bias. pl_gain and the followers stay above the 0.3
 that the revised plan aims at, and the followers cannot go below it at
-their own pole.
+their own pole. The transistor figures of the final circuit are in
+section 15.
 
-At the slow and fast corners the exploration copy, with its tails
-scaled as the ΔVBE references scale them, gave S21 of 16.9 dB at the
-bandwidth bound at fast and needed Q 6.2 for 15 dB at slow, with P1dB
-of -36.2 dBm there. S21 at a given Q still moves about 2 dB each way
-over the corners, so the bound that protects the bandwidth at fast costs
-compression at slow.
+12 ΔVBE references for the loop tails
+=====================================
 
-12 DAC size and simulation time
+The loop tails were built on ΔVBE references (CB sinks and feedback
+tail over rsil, pl_gain's tail over rppd, cores of 8 against 64 units
+with a start-up from iref), so that gm times each load would be a ratio.
+On transistors this widened the loop-gain spread at the locked corners.
+Table 3 gives the fraction of the oscillation threshold at the top Q
+code over frequency codes 0, 15 and 31, from the loopgain bench (nominal
+part, the locked corners and the crossings of the crossings run).
+
+.. csv-table:: Table 3. Fraction of threshold at Q code 15, least to largest
+   :header: "Corner", "ΔVBE tails", "iref tails"
+   :widths: 40, 20, 20
+
+   "slow (ss, wcs, -40 C, 1.43 V)", "0.42 to 0.61", "0.62 to 0.82"
+   "fast (ff, bcs, 85 C, 1.58 V)", "0.81 to 1.02", "0.67 to 0.87"
+   "ss, wcs, 85 C, 1.43 V", "0.56 to 0.81", "0.55 to 0.78"
+   "ff, bcs, -40 C, 1.58 V", "0.76 to 0.89", "0.75 to 0.90"
+   "ss devices, bcs passives, 27 C", "0.47 to 0.74", "0.44 to 0.71"
+   "ff devices, wcs passives, 27 C", "0.95 to 1.10", "1.01 to 1.16"
+
+With ΔVBE tails the trim at slow found the bandwidth above 1.4 GHz at
+every Q code, the kick at fast rang at 0.85 of its first swing, and
+T0 at Q code 15 ran from 6.4 (slow) to 11.7 (fast). The references take
+out the temperature term of gm, which in the locked corners cancelled
+the device corner (wcs devices with cold, bcs with hot). What remains is
+the device corner: the emitter resistance, and the sinks, whose unit
+current runs from 43.6 uA at 0.2 V to 63 uA at 1.2 V, so that each tail
+follows its own node's VBE. The tails are back on iref, which the loop
+tolerates at every locked corner and at three of the four crossings. ff
+devices with wcs passives at 27 C stay above threshold with either
+bias (section 16). With no self-biased block left, no start-up bench
+stands. The ΔVBE bias also tripled the time of an AC run of the macro
+(139 npn13G2 devices).
+
+A blend of iref and the rppd reference for the followers' current was
+tried for the drift of fc. With half of each, code 31 at slow reached
+only 7.84 GHz against the 8.67 GHz of the tune row, because the
+follower current then falls when cold. The followers' reference is
+iref, and the drift stays (section 16).
+
+13 DAC size and simulation time
 ===============================
 
 The first hand-drawn DACs placed every unit as a five- or ten-device
@@ -212,23 +246,88 @@ the bandwidth above 1.4 GHz at every Q code. The cell is now w=1.2u per
 finger, and vq runs from 0.17 V at code 0 to 0.45 V at code 14 and
 1.0 V at code 15 at tt, within 20 mV of the old cells.
 
-13 Bias simulation time
-=======================
-
-The first ΔVBE bias used 8 against 64 units in each core and a 64-unit
-copy for the base levels, 139 npn13G2 devices, which tripled the time of
-an AC run of the macro (3.2 s to 9.8 s). The cores are now 2 against 16
-units, which keeps the ratio of 8 and the mirrors, and the bias bench at
-slow and at ss devices with wcs passives, 85 C and 1.43 V gives the same
-unit currents within 1%. An AC run takes 6.5 s. The reference's own
-mismatch is larger with fewer units, and the trim takes it out.
-
-14 Frequency law
-================
+14 Frequency law and Q range
+============================
 
 With the new core the old two-segment law reached steps of 3.8% at
 codes 16 and 17. The DAC is now four segments, selected by trim_f4 and
-trim_f3, with a least step of 1, 2, 3 and 6 unit cells, following the
+trim_f3, with a least step of 1, 2, 3 and 7 unit cells, following the
 measured curve, which needs about 7% more current a code for even steps
-in fc. The tunesweep bench at tt gives 5.17 to 9.14 GHz with a largest
-step of 2.71%.
+in fc.
+
+With the 160 um Q device the trim at tt landed at Q code 0 for the
+6.5 GHz target with S21 of 16.0 dB, so the lowest loop gain was not low
+enough. The device is now 320 um wide.
+
+The bandwidth bound of 1.4 GHz, read by tones at the target and
+0.7 GHz either side, let the swept bandwidth reach 1.49 GHz at fast,
+because the response is lopsided. The bound is now 1.3 GHz.
+
+15 Noise at fast and the feedback tail
+======================================
+
+With 1.17 mA of fixed feedback tail the NF at fast was 12.44 dB at the
+8.5 GHz target (trim bench, nominal part). The fixed tail's collector
+noise reaches n1 directly. Table 4 gives the trials at fast.
+
+.. csv-table:: Table 4. Noise trials at fast, nominal part
+   :header: "Change", "NF, worst target", "Note"
+   :widths: 40, 16, 40
+
+   "none", "12.44 dB", ""
+   "followers 8 units a side", "12.32 dB", ""
+   "feedback degeneration 29 to 37 ohm a unit", "12.22 dB", ""
+   "fixed tail 0.8 mA", "11.91 dB", "loop gain and the top of the range fall at slow"
+   "fixed tail 0.8 mA, pl_gain degeneration 45 ohm, 8 followers, top segment 7 cells", "11.82 dB", "code 31 at slow 8.62 GHz"
+
+The final circuit has the last line with unit cells 5% larger. Table 5
+gives its figures from the trim, p1db, tune, tunesweep and loopgain
+benches on the nominal part, run outside CI before the clean-clone
+sign-off.
+
+.. csv-table:: Table 5. Final circuit, nominal part
+   :header: "Figure", "tt", "slow", "fast"
+   :widths: 40, 16, 16, 16
+
+   "P1dB, worst target", "-35.10 dBm", "-35.66 dBm", "-34.82 dBm"
+   "NF, worst target", "11.40 dB", "10.77 dB", "11.84 dB"
+   "S21 at the trimmed centre", "15.02 to 15.75 dB", "13.80 to 15.06 dB", "14.76 to 16.17 dB"
+   "bandwidth at 7.5 GHz", "1.25 GHz", "1.25 GHz", "1.34 GHz"
+   "fc at codes 0 and 31", "5.20, 9.34 GHz", "4.95, 8.72 GHz", "5.60, 10.20 GHz"
+   "largest step of the tune curve", "2.83%", "2.80%", "2.95%"
+   "fraction of threshold at Q code 15", "0.63 to 0.81", "0.57 to 0.73", "0.60 to 0.78"
+
+P1dB at 17 dB of S21 at 6.5 GHz, which the p1db bench prints as its own
+case, is -36.4, -38.7 and -34.5 dBm.
+
+16 Crossings
+============
+
+The locked corners pair slow devices with cold and fast devices with hot.
+`make crossings` runs the tune, kick, loopgain and drift benches and the
+nominal trim at seven corners that cross them, and records every figure
+in doc/crossings.csv. Table 6 holds the acceptance figures of the
+revised plan at tt and at the four crossings that it names, from that
+run and, for tt, from the runs of section 15.
+
+.. csv-table:: Table 6. Acceptance at tt and the crossings, nominal part
+   :header: "Corner", "fc at codes 0 and 31", "kick at Q code 15", "threshold fraction at Q code 15", "trim"
+   :widths: 22, 18, 14, 18, 28
+
+   "tt", "5.20, 9.34 GHz", "0.007", "0.63 to 0.81", "all three targets, S21 15.0 to 15.7 dB"
+   "ss, wcs, 85 C, 1.43 V", "3.76, 6.81 GHz", "0.013", "0.48 to 0.67", "6.5 GHz at 14.3 dB, 7.5 GHz out of range at 6.85 GHz, 8.5 GHz out of range"
+   "ff, bcs, -40 C, 1.58 V", "7.75, 13.66 GHz", "0.076", "0.68 to 0.80", "6.5 GHz out of range"
+   "ss devices, bcs passives, 27 C", "5.11, 9.26 GHz", "0.100", "0.40 to 0.64", "6.5 GHz at 15.2 dB, 7.5 GHz wider than 1.3 GHz at every Q code"
+   "ff devices, wcs passives, 27 C", "5.25, 9.41 GHz", "0.98", "0.90 to 1.04", "all three targets, S21 14.6 to 15.0 dB, but the top Q code rings"
+
+Every crossing misses at least one criterion. The two crossings of
+temperature against process miss coverage, because fc moves +18% at
+-40 C and -12% at 85 C (drift bench) and the span is 1.8:1. The two
+crossings of devices against passives spread the loop gain 2.6:1 at the
+top Q code, so one cannot reach the bandwidth bound and the other
+oscillates with the Q device off. The ΔVBE tails of section 12 did not
+narrow this spread. At the other crossings the trim met every target
+except S21 of 17.6 dB at 7.5 GHz at tt and -40 C and an NF of 12.6 dB at
+tt and 85 C. The own rows tune_low_temps, tune_high_temps, fc_drift and
+loop_margin_reach print the locked corners' share of these misses in
+every sign-off.

@@ -18,7 +18,7 @@ C {ipin.sym} -980 -860 0 0 {name=p8 lab=vbn}
 C {opin.sym} -980 -840 0 1 {name=p9 lab=ifp}
 C {opin.sym} -980 -820 0 1 {name=p10 lab=ifn}
 C {opin.sym} -980 -800 0 1 {name=p11 lab=itail}
-T {unit cell   one sg13_lv_nmos w=1.13u l=1u on vbn, about 7.8 uA at tt
+T {unit cell   one sg13_lv_nmos w=1.13u l=1u on vbn, about 7.6 uA at tt
 A group is a switch chain above an array of unit cells. The array range
 is the group's weight, and each cell is its own instance.
 law   I = (13 + n(segment) x trim_f[2:0] + 8 trim_f3 + 24 trim_f4
@@ -28,7 +28,7 @@ The segment LSBs follow the measured tune curve, which needs about
 T {------------------------------------------------------------
 turn-around and mirrors
 ------------------------------------------------------------} -1000 -420 0 0 0.2 0.2 {}
-T {PMOS turn-around, up to 0.7 mA} -1000 -300 0 0 0.15 0.15 {}
+T {PMOS turn-around, up to 0.9 mA} -1000 -300 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -920 -240 0 0 {name=MTP1 l=0.5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -900 -270 0 1 {name=l1 lab=vcc}
 C {lab_pin.sym} -940 -240 0 0 {name=l2 lab=dac}

@@ -18,11 +18,11 @@ Q. A production trim sets both codes per part.
 
 ```
  rf_inp/n --> pl_input ---n1---> pl_gain ---n2-----+----> pl_outbuf --> rf_outp/n
-              CB pair (8 units)  pair (4 units)    |      followers
+              CB pair (8 units)  pair (8 units)    |      followers
               fb pair (2 units)  fb followers --n3-+ (C3, MIM)
                  ^ <-- MIM coupling, crossed ------+
                  | tail             ^ follower sinks   pl_qctl (hv PMOS across n2)
-   trim_f --> pl_fdac (5 bit) ------+                               ^ vq
+   trim_f --> pl_fdac (4 segments) -+                               ^ vq
    trim_q --> pl_qdac (4 bit) --------------------------------------+
    iref   --> pl_bias --> sink gates, CB and feedback base voltages
 ```
@@ -35,7 +35,7 @@ the DAC switches directly.
 | Port             | Direction | Level                          | Function                              |
 |------------------|-----------|--------------------------------|---------------------------------------|
 | rf_inp, rf_inn   | input     | about 0.4 V DC                 | 100 ohm differential input, AC-coupled |
-| rf_outp, rf_outn | output    | about 0.4 V DC                 | 50 ohm a side, AC-coupled              |
+| rf_outp, rf_outn | output    | about 0.4 V DC                 | emitter followers, AC-coupled into 50 ohm |
 | trim_f[4:0]      | input     | 0 or vdig (1.08 to 1.32 V)     | frequency code, 0 lowest fc            |
 | trim_q[3:0]      | input     | 0 or vdig                      | Q code, 0 lowest loop gain             |
 | iref             | input     | 100 uA into the pin            | reference current                      |
@@ -101,18 +101,28 @@ nothing. The run ended `SIGNOFF OPEN`, with the misses on the pending list.
 
 ## Status
 
-This is the first cut on transistors. Every block is a real circuit, and
-every row of the specification that is judged on transistors has its
-bench. Two binding rows are missed and stand on the pending list with
-their figures: the noise figure (12.52 dB worst against 12 dB) and input
-compression (-41.6 dBm worst against -36 dBm). The design failures note
-gives the cause of each. Not built yet: the layout and extraction of
-pl_input, pl_gain and pl_qctl, the SystemVerilog model with its bench and
-the model_fc row, the trim yield on the model, the planted pl_fdac and
-layout faults, and the datasheet. The planted swapped cross-coupling in
-pl_core is caught by the passband row.
+This is the second circuit on transistors, revised for dynamic range.
+pl_gain is an 8-unit pair with emitter degeneration and loads in rppd,
+the followers have 8 units a side, the Q device is 320 um wide, the
+output followers drive 50 ohm with no series resistor, and the frequency
+DAC has four segments. The trim stops its Q search where the bandwidth at
+7.5 GHz would pass 1.3 GHz and ends with a kick transient at its final
+codes, which fails a part that rings.
 
-A code change settles within about 160 ns (settle bench), so a tester
+Every binding row of the specification that is judged on transistors is
+met on the schematic in the run above, except the model's agreement,
+which waits for the model. Loop tails on ΔVBE references were built and
+measured, and widened the loop-gain spread at the locked corners, so the
+tails are on iref again (design failures, section 12). The own rows for
+the drift of fc over temperature, the tuning range of each process set at
+-40 C and 85 C and the reach of the top Q code are missed and stand on
+the pending list. Not built yet: the layout and extraction of pl_input,
+pl_gain and pl_qctl, the SystemVerilog model with its bench and the
+model_fc row, the trim yield on the model, the planted pl_fdac and layout
+faults, and the datasheet. The planted swapped cross-coupling in pl_core
+is caught by the passband row.
+
+A code change settles within about 110 ns (settle bench), so a tester
 waits at least that long before it measures.
 
 ## Use
@@ -134,15 +144,18 @@ make test
 
 `make signoff` runs the whole sign-off on every configuration in
 `signoff/`, and `make tune-sweep` records the centre frequency of every
-frequency code at tt in `doc/tune_tt.csv`.
+frequency code at tt in `doc/tune_tt.csv`. `make crossings` runs the
+short benches and the nominal trim at seven corners that cross process,
+passives, supply and temperature, which the locked corners do not, and
+records every printed figure in `doc/crossings.csv`.
 
 ## Layout of the project
 
 | Folder    | Contents                                                      |
 |-----------|---------------------------------------------------------------|
-| xschem/   | leaf schematics, and in xschem/gen the generators of the DACs |
+| xschem/   | leaf schematics                                               |
 | spice/    | pl_core and the pesto_loop top level                          |
-| benches/  | ngspice decks and the fixture                                 |
+| benches/  | ngspice decks, the fixture and the crossing runs              |
 | trim/     | production trim script and its measurements                   |
 | signoff/  | sign-off configuration, locked limits and the pending list    |
 | tests/    | unit tests, test cases and planted faults                     |
