@@ -12,15 +12,13 @@ pesto-loop design review
 pesto-loop is an inductorless active recursive bandpass filter for 6.5 to 8.5 GHz in IHP SG13G2.
 The common-base input pair (8 npn13G2 units a side) and the feedback pair (2 units a side, with
 29 ohm of rsil per unit emitter) share the 150 ohm rsil loads R1 at n1. pl_gain is an 8-unit pair
-a side with 56 ohm of rppd per unit emitter, on a 6 mA tail and 100 ohm rppd loads R2. The third
+a side with 36 ohm of rppd per unit emitter, on a 6 mA tail and 100 ohm rppd loads R2. The third
 pole of the loop sits at the emitters of the feedback followers (6 units a side), each loaded by a
 MIM capacitor C3. The output followers drive 50 ohm with no series resistor.
 
-pl_bias makes the sink gate voltages from two ΔVBE cores: the CB sinks and the fixed feedback
-tail take a current of ΔVBE over rsil, pl_gain's tail one over rppd, and the output sinks and the
-Q DAC a copy of iref. pl_fdac is one segmented DAC on a blend of iref and the rppd reference,
-mirrored to both followers and twice into the feedback tail, with four segments selected by
-trim_f4 and trim_f3. pl_qdac sets the gate of the Q device (one sg13_hv_pmos of w=160u l=0.45u
+pl_bias mirrors iref into the gate voltage of every sink and makes the CB and feedback base
+voltages. pl_fdac is one segmented DAC, mirrored to both followers and twice into the feedback
+tail on top of a fixed 0.9 mA, with four segments selected by trim_f4 and trim_f3. pl_qdac sets the gate of the Q device (one sg13_hv_pmos of w=400u l=0.45u
 across n2).
 
 The plan was reviewed against the specification before any circuit work, by reading and by hand
@@ -85,11 +83,11 @@ named.
    :header: "Case", "Failing case", "Severity", "Fix", "Covered by", "Status"
    :widths: 5, 28, 12, 27, 14, 14
 
-   "R20", "Heavy emitter degeneration for ratio gains needs 0.46 V on R1 and 0.54 V on R2, where 0.19 and 0.28 V fit at slow.", "s21 rows, bw_7g5, trimmed fc rows, kick", "Tails from ΔVBE over the load's own material with light degeneration. pl_gain has 8 units, 56 ohm of rppd a unit and a 0.3 V load drop. The feedback pair keeps 2 units, because 4 raised the feedback transconductance and with it Q at 15 dB (design failures, section 11).", "loopgain at the locked corners, kick, and make crossings", "built; loop-gain spread over the crossings not yet recorded"
-   "R21", "An interpolating feedback pair's small half carries most of the loop signal and costs about 1.1 dB of gain at -36 dBm.", "p1db", "Not built. The follower-pole scheme stays.", "p1db at every corner", "holds: P1dB -33.8 to -34.2 dBm at tt"
-   "R22", "With the output resistor shorted the trim lands at Q near 5, a bandwidth of 1.57 GHz at fast, and S21 at a given Q moves about 2 dB each way over the crossings.", "bw_7g5", "The Q search stops where the bandwidth at 7.5 GHz would pass 1.4 GHz, and the CB pair runs on ΔVBE over rsil.", "unit tests of the bounded Q search, the bw_7g5 and s21 rows", "bound built and tested; the S21 spread at a given Q remains (design failures, section 11)"
-   "R23", "The crossings need a span of 2.24 to 2.32:1 with R1 in rsil, more than the scheme's 1.78:1.", "wastes work", "None within rsil loads. The frequency reference is a blend of iref and ΔVBE over rppd.", "fc_drift own row and make crossings", "open: the blend is not yet chosen by the crossing runs"
-   "R24", "A curved tune law cannot keep steps below 3% with one gated segment.", "trimmed fc rows", "Four segments selected by trim_f4 and trim_f3, fitted to the measured curve.", "tune_step own row, tunesweep bench", "fixed at tt: largest step 2.71%"
+   "R20", "Heavy emitter degeneration for ratio gains needs 0.46 V on R1 and 0.54 V on R2, where 0.19 and 0.28 V fit at slow.", "s21 rows, bw_7g5, trimmed fc rows, kick", "Light degeneration in the load's material: pl_gain has 8 units, 36 ohm of rppd a unit and a 0.35 V load drop. The feedback pair keeps 2 units, because 4 raised the feedback transconductance and with it Q at 15 dB. Tails from ΔVBE references were built and withdrawn, because they widened the spread at the locked corners (design failures, sections 11 and 12).", "loopgain at the locked corners, kick, and make crossings", "open: 0.57 to 0.81 of threshold at Q code 15 over the locked corners, 0.40 to 1.04 over the crossings"
+   "R21", "An interpolating feedback pair's small half carries most of the loop signal and costs about 1.1 dB of gain at -36 dBm.", "p1db", "Not built. The follower-pole scheme stays.", "p1db at every corner", "holds: P1dB -33.5 to -35.1 dBm over the targets at tt"
+   "R22", "With the output resistor shorted the trim lands at Q near 5, a bandwidth of 1.57 GHz at fast, and S21 at a given Q moves about 2 dB each way over the crossings.", "bw_7g5", "The Q search stops where the bandwidth at 7.5 GHz would pass 1.4 GHz, read by two tones about the swept peak. The CB pair on ΔVBE over rsil was withdrawn with the other ΔVBE tails.", "unit tests of the bounded Q search, the bw_7g5 and s21 rows", "bound built and tested; S21 at the bound still moves over the corners (design failures, sections 11 and 16)"
+   "R23", "The crossings need a span of 2.24 to 2.32:1 with R1 in rsil, more than the scheme's 1.78:1.", "wastes work", "None within rsil loads. A blend of iref and ΔVBE over rppd for the followers took code 31 at slow below the tune row, so the reference is iref.", "fc_drift own row and make crossings", "open: fc moves +18% at -40 C and -12% at 85 C, and the temperature crossings miss a target"
+   "R24", "A curved tune law cannot keep steps below 3% with one gated segment.", "trimmed fc rows", "Four segments selected by trim_f4 and trim_f3, fitted to the measured curve.", "tune_step own row, tunesweep bench", "fixed: largest step 2.80 to 2.95% over the locked corners"
 
 4 Coverage
 ==========

@@ -257,7 +257,9 @@ in fc.
 
 With the 160 um Q device the trim at tt landed at Q code 0 for the
 6.5 GHz target with S21 of 16.0 dB, so the lowest loop gain was not low
-enough. The device is now 320 um wide.
+enough. The device was made 320 um wide, and then 400 um, because at
+slow the 6.5 GHz trim still landed at Q code 0 with P1dB of -36.0 dBm.
+At 400 um it lands at Q code 6 there, with -35.8 dBm.
 
 The bandwidth bound of 1.4 GHz, read by tones at the target and
 0.7 GHz either side, let the swept bandwidth reach 1.49 GHz at fast,
@@ -331,3 +333,38 @@ except S21 of 17.6 dB at 7.5 GHz at tt and -40 C and an NF of 12.6 dB at
 tt and 85 C. The own rows tune_low_temps, tune_high_temps, fc_drift and
 loop_margin_reach print the locked corners' share of these misses in
 every sign-off.
+
+17 S21 over the mismatch seeds
+==============================
+
+The first clean-clone sign-off of the revised circuit ended with two
+S21 rows missed by single seeds: 17.20 dB at the 7.5 GHz target at fast
+and 12.46 dB at the 8.5 GHz target at slow. At fast the bandwidth bound
+held the trim at a Q code whose S21 was about 16.3 dB on the nominal
+part, and the Q steps there are about 1 dB, so one seed landed above
+17 dB. At slow the 8.5 GHz target needed frequency code 31 and Q code 15
+together.
+
+pl_gain's degeneration went from 45 to 36 ohm of rppd a unit, which
+raised the loop gain about 10% and lifted the 8.5 GHz trim at slow to
+14.2 dB or more. A larger R2 (110 ohm) did the same for the top Q code,
+but it lowered n2 by 30 mV against the Q DAC's rsil replica level, so
+the Q device grew weaker at slow and the 6.5 GHz trim there stayed at
+17.6 dB at Q code 0. It was not kept. The fixed feedback tail went from
+0.8 to 0.9 mA, which lowers S21 at a given Q, at the cost of 0.15 dB
+of NF at fast.
+
+The bound now reads its two tones about the swept peak of each code pair,
+not about the target. Tones about the target let the swept bandwidth
+reach 1.52 GHz in one seed whose peak lay 0.8% below the target, and a
+2 GHz wide response centred 6% off the target read as narrow. With tones
+about the peak the bound is back at the 1.4 GHz of the plan, S21 at
+7.5 GHz at fast stays at 16.2 dB or less over the ten seeds, and the
+swept bandwidth at 7.5 GHz stays at 1.43 GHz or less over every seed of
+the three corners (trim bench, 33 trims).
+
+One trim transient at fast failed with "time is not strictly
+increasing". Near the stop time ngspice took steps below a femtosecond,
+which the default nine digits of wrdata print as equal times. The trim
+now sets numdgt to 15 in its run folder, and a unit test writes times a
+femtosecond apart and reads them back distinct.

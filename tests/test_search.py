@@ -167,21 +167,25 @@ def test_bound_that_does_not_bind_changes_nothing():
     assert bounded.runs == free.runs + len(widths)
 
 
-def test_bound_reads_two_tones_at_the_target():
+def test_bound_reads_two_tones_about_the_swept_peak():
     class Recording(Resonator):
         def __init__(self):
             super().__init__()
             self.sweeps = []
 
         def ac(self, fcode, qcode, start, stop, points):
-            self.sweeps.append((start, stop, points))
+            self.sweeps.append((fcode, qcode, start, stop, points))
             return super().ac(fcode, qcode, start, stop, points)
 
     device = Recording()
     Search(device, TARGET, bandwidth_bound=BOUND).run()
-    pairs = {(start, stop) for start, stop, points in device.sweeps if points == 3}
-    assert pairs == {(TARGET * search.TONE_LOW, TARGET * search.TONE_HIGH),
-                     (TARGET - 0.7e9, TARGET + 0.7e9)}
+    balance = (TARGET * search.TONE_LOW, TARGET * search.TONE_HIGH)
+    pairs = [(fcode, qcode, start, stop) for fcode, qcode, start, stop, points in device.sweeps
+             if points == 3 and (start, stop) != balance]
+    assert pairs
+    for fcode, qcode, start, stop in pairs:
+        assert stop - start == pytest.approx(BOUND)
+        assert (start + stop) / 2 == pytest.approx(device.fc(fcode, qcode), rel=2e-3)
 
 
 class DbParabola:
@@ -217,13 +221,34 @@ class OffsetResonator(Resonator):
         return 4.0
 
 
-@pytest.mark.parametrize("centre, wide", [
-    (TARGET, True),
-    (TARGET * 1.06, False),
-    (TARGET / 1.06, False),
+@pytest.mark.parametrize("centre", [TARGET, TARGET * 1.06, TARGET / 1.06])
+def test_bound_reads_the_width_wherever_the_peak_lies(centre):
+    # 2 GHz wide, so wide about any peak, also one 6% off the target
+    assert Search(OffsetResonator(centre), TARGET, bandwidth_bound=BOUND).too_wide(16, 8) is True
+
+
+class Lopsided(DbParabola):
+    """Parabolic top in dB with its own fall on each side of the target."""
+
+    def __init__(self, below_db, above_db):
+        super().__init__(1.0)
+        self.below = below_db / 0.7e9 ** 2
+        self.above = above_db / 0.7e9 ** 2
+
+    def ac(self, fcode, qcode, start, stop, points):
+        freq = np.linspace(start, stop, points)
+        offset = freq - TARGET
+        level = self.peak_db - np.where(offset < 0, self.below, self.above) * offset ** 2
+        return Sweep(freq, 10 ** (level / 20))
+
+
+@pytest.mark.parametrize("below_db, above_db, wide", [
+    (2.0, 4.0, False),
+    (4.0, 2.0, False),
+    (2.5, 2.9, True),
 ])
-def test_bound_needs_both_tones_within_3_db(centre, wide):
-    assert Search(OffsetResonator(centre), TARGET, bandwidth_bound=BOUND).too_wide(16, 8) is wide
+def test_bound_needs_both_tones_within_3_db(below_db, above_db, wide):
+    assert Search(Lopsided(below_db, above_db), TARGET, bandwidth_bound=BOUND).too_wide(16, 8) is wide
 
 
 def test_bound_that_no_code_meets_fails():

@@ -85,7 +85,7 @@ def test_dead_ngspice_fails(run_folder):
 
 def test_spiceinit_holds_one_thread_and_kit_models(tmp_path):
     text = write_spiceinit(tmp_path).read_text()
-    assert text.splitlines() == ["set num_threads=1"]
+    assert text.splitlines() == ["set num_threads=1", "set numdgt=15"]
 
     kit = tmp_path / "kit" / "ihp-sg13g2" / "libs.tech" / "ngspice"
     (kit / "osdi").mkdir(parents=True)
@@ -95,12 +95,25 @@ def test_spiceinit_holds_one_thread_and_kit_models(tmp_path):
         "* kit init\nosdi  '$PDK_ROOT/$PDK/libs.tech/ngspice/osdi/psp103.osdi'\n"
         "osdi  '$PDK_ROOT/$PDK/libs.tech/ngspice/osdi/r3_cmc.osdi'\n")
     lines = write_spiceinit(tmp_path, tmp_path / "kit").read_text().splitlines()
-    assert lines[0] == "set num_threads=1"
-    assert lines[1:] == [f"osdi '{kit / 'osdi' / name}'" for name in ("psp103.osdi", "r3_cmc.osdi")]
+    assert lines[:2] == ["set num_threads=1", "set numdgt=15"]
+    assert lines[2:] == [f"osdi '{kit / 'osdi' / name}'" for name in ("psp103.osdi", "r3_cmc.osdi")]
 
     (kit / "osdi" / "r3_cmc.osdi").unlink()
     with pytest.raises(SimulationError, match="missing"):
         write_spiceinit(tmp_path, tmp_path / "kit")
+
+
+def test_wrdata_tells_apart_times_a_femtosecond_apart(ngspice_batch, tmp_path):
+    deck = tmp_path / "steps.cir"
+    deck.write_text("* femtosecond steps near a stop time\n"
+                    "v1 a 0 pwl(0 0 3.71336997n 1 3.71336998n 0)\n"
+                    "r1 a 0 1k\n"
+                    ".control\nset wr_singlescale\nset wr_vecnames\n"
+                    "tran 1p 3.71337n\nwrdata steps.txt v(a)\n.endc\n.end\n")
+    folder = ngspice_batch(deck)
+    times = [line.split()[0] for line in (folder / "steps.txt").read_text().splitlines()[1:]]
+    assert len(set(times)) == len(times)
+    assert len(times[-1].split("e")[0].replace(".", "").lstrip("-")) >= 15
 
 
 # ---------------------------------------------------------------- output screening

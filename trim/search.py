@@ -47,9 +47,9 @@ class Search:
     code at every Q step, because Q moves the peak.
 
     With a bandwidth bound, every Q code read is also checked on two tones
-    at the target plus and minus half the bound. When both lie within 3 dB
-    of the peak, the bandwidth exceeds the bound, and that code and every
-    lower one are barred, because bandwidth falls as Q rises.
+    at its swept peak plus and minus half the bound. When both lie within
+    3 dB of the peak, the bandwidth exceeds the bound, and that code and
+    every lower one are barred, because bandwidth falls as Q rises.
     """
 
     def __init__(self, device, target, s21_target_db=S21_TARGET_DB, bandwidth_bound=None,
@@ -112,11 +112,13 @@ class Search:
             return False
         key = (fcode, qcode)
         if key not in self._widths:
-            # ngspice returns a single point for "ac lin 2", so the tones take three
+            # Tones about the swept peak, not the target, because a peak 1% off
+            # the target moved the swept bandwidth 0.1 GHz past the bound.
+            # ngspice returns a single point for "ac lin 2", so they take three.
+            centre, top = self.swept(fcode, qcode)
             half = self.bandwidth_bound / 2
-            sweep = self._ac(fcode, qcode, self.target - half, self.target + half, 3)
+            sweep = self._ac(fcode, qcode, centre - half, centre + half, 3)
             low, _, high = measure.to_db(sweep.s21)
-            top = self.swept(fcode, qcode)[1]
             wide = bool(min(low, high) > top - measure.HALF_POWER_DB)
             self._widths[key] = wide
             self.trace.append(f"width  f {fcode:2d} q {qcode:2d}  {low - top:8.3f} "

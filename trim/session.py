@@ -63,8 +63,12 @@ class ConvergenceError(SimulationError):
 # ---------------------------------------------------------------- run folder
 
 def write_spiceinit(folder, pdk_root=None):
-    """Write .spiceinit for one thread, with the kit's OSDI models when given."""
-    lines = ["set num_threads=1"]
+    """Write .spiceinit for one thread, with the kit's OSDI models when given.
+
+    wrdata prints with numdgt digits. Near the stop time ngspice takes steps
+    below the default nine digits, and two times then read as equal.
+    """
+    lines = ["set num_threads=1", "set numdgt=15"]
     if pdk_root is not None:
         ngspice_dir = Path(pdk_root) / PDK_NAME / "libs.tech" / "ngspice"
         source = ngspice_dir / ".spiceinit"
@@ -92,7 +96,20 @@ def vector_alter(device, parameter, values):
 
 # ---------------------------------------------------------------- session
 
-class Session:
+class Closing:
+    """Context manager that closes on success and kills on an error."""
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        if kind is None:
+            self.close()
+        else:
+            self.kill()
+
+
+class Session(Closing):
     """ngspice in pipe mode on one deck, kept loaded between analyses.
 
     Each command batch ends with an echo of a numbered marker, and the
@@ -125,15 +142,6 @@ class Session:
         except SimulationError:
             self.kill()
             raise
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, kind, value, trace):
-        if kind is None:
-            self.close()
-        else:
-            self.kill()
 
     # ------------------------------------------------------------ exchange
 
@@ -228,7 +236,7 @@ def _setting(line):
     return line.split("=", 1)[0].strip()
 
 
-class Simulator:
+class Simulator(Closing):
     """Analyses on one deck, each retried once in a fresh ngspice on a convergence failure.
 
     A long sequence of alter commands can leave an operating point that
@@ -249,15 +257,6 @@ class Simulator:
         self._sent = {}
         self._earlier = Counter()
         self._open()
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, kind, value, trace):
-        if kind is None:
-            self.close()
-        else:
-            self.kill()
 
     @property
     def counts(self):

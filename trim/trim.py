@@ -22,9 +22,7 @@ from measure import MeasureError                      # noqa: E402
 from session import SimulationError, Simulator, vector_alter, write_spiceinit   # noqa: E402
 
 TARGETS           = {"6g5": 6.5e9, "7g5": 7.5e9, "8g5": 8.5e9}
-# The tones read the response about 0.1 GHz narrower than a sweep where
-# it is lopsided, so the bound sits 0.2 GHz inside the 1.5 GHz row.
-BANDWIDTH_BOUNDS  = {"7g5": 1.3e9}
+BANDWIDTH_BOUNDS  = {"7g5": 1.4e9}
 S11_BAND          = (6.5e9, 8.5e9)
 SOURCE_OHMS       = 100.0
 F_SOURCES         = ("vtf4", "vtf3", "vtf2", "vtf1", "vtf0")

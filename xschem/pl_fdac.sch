@@ -57,19 +57,19 @@ C {lab_pin.sym} -580 -100 0 0 {name=l18 lab=mir}
 C {lab_pin.sym} -540 -70 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} -540 -100 0 1 {name=l20 lab=vss}
 T {feedback tail, twice the follower current
-plus a fixed 0.8 mA, kept low because its
+plus a fixed 0.9 mA, kept low because its
 collector noise reaches n1 directly} -1000 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -920 120 0 0 {name=MMT l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -900 90 0 1 {name=l21 lab=itail}
 C {lab_pin.sym} -940 120 0 0 {name=l22 lab=mir}
 C {lab_pin.sym} -900 150 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} -900 120 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -740 120 0 0 {name=MTF l=0.5u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -740 120 0 0 {name=MTF l=0.5u w=90u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -720 90 0 1 {name=l25 lab=itail}
 C {lab_pin.sym} -760 120 0 0 {name=l26 lab=vbn}
 C {lab_pin.sym} -720 150 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} -720 120 0 1 {name=l28 lab=vss}
-T {0.8 mA, 16 sink units} -760 180 0 0 0.15 0.15 {}
+T {0.9 mA, 18 sink units} -760 180 0 0 0.15 0.15 {}
 T {------------------------------------------------------------
 segmented cell groups on dac
 ------------------------------------------------------------} -400 -1120 0 0 0.2 0.2 {}

@@ -34,12 +34,12 @@ C {lab_pin.sym} -80 -70 0 1 {name=l5 lab=n2p}
 C {lab_pin.sym} -120 -40 0 0 {name=l6 lab=n1n}
 C {lab_pin.sym} -80 -10 0 1 {name=l7 lab=gen[7:0]}
 C {lab_pin.sym} -80 -40 0 1 {name=l8 lab=vss}
-T {45 ohm rppd a unit, about 6 ohm a side:
+T {36 ohm rppd a unit, about 4.5 ohm a side:
 degeneration of the load's material, so the gain is a ratio} 0 10 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} -300 40 0 0 {name=REP[7:0] w=5e-6 l=0.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -300 40 0 0 {name=REP[7:0] w=5e-6 l=0.45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 10 0 0 {name=l37 lab=gep[7:0]}
 C {lab_pin.sym} -300 70 0 0 {name=l38 lab=gtail}
-C {sg13g2_pr/rppd.sym} -100 40 0 0 {name=REN[7:0] w=5e-6 l=0.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -100 40 0 0 {name=REN[7:0] w=5e-6 l=0.45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 10 0 0 {name=l39 lab=gen[7:0]}
 C {lab_pin.sym} -100 70 0 0 {name=l40 lab=gtail}
 T {6 mA tail, 120 unit cells of 50 uA} -200 100 0 0 0.15 0.15 {}
@@ -52,7 +52,7 @@ C {lab_pin.sym} -180 140 0 1 {name=l12 lab=vss}
 T {------------------------------------------------------------
 loads R2 and n2 pole
 ------------------------------------------------------------} -420 180 0 0 0.2 0.2 {}
-T {100 ohm rppd: 0.3 V drop at 3 mA a side keeps the Q device's
+T {100 ohm rppd: 0.35 V drop at tt keeps the Q device's
 shunt small, and rppd holds the n2 pole over temperature} -200 220 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} -300 280 0 0 {name=R2P w=10e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 250 0 0 {name=l13 lab=vcc}

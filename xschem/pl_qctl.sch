@@ -15,8 +15,8 @@ C {iopin.sym} -200 20 0 1 {name=p3 lab=n2n}
 C {iopin.sym} -200 60 0 1 {name=p4 lab=vcc}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1
 l=0.45u
-w=320u
-ng=64
+w=400u
+ng=80
 m=1
 model=sg13_hv_pmos
 spiceprefix=X

@@ -103,10 +103,10 @@ nothing. The run ended `SIGNOFF OPEN`, with the misses on the pending list.
 
 This is the second circuit on transistors, revised for dynamic range.
 pl_gain is an 8-unit pair with emitter degeneration and loads in rppd,
-the followers have 8 units a side, the Q device is 320 um wide, the
+the followers have 8 units a side, the Q device is 400 um wide, the
 output followers drive 50 ohm with no series resistor, and the frequency
 DAC has four segments. The trim stops its Q search where the bandwidth at
-7.5 GHz would pass 1.3 GHz and ends with a kick transient at its final
+7.5 GHz would pass 1.4 GHz and ends with a kick transient at its final
 codes, which fails a part that rings.
 
 Every binding row of the specification that is judged on transistors is
