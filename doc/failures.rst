@@ -282,25 +282,26 @@ noise reaches n1 directly. Table 4 gives the trials at fast.
    "fixed tail 0.8 mA", "11.91 dB", "loop gain and the top of the range fall at slow"
    "fixed tail 0.8 mA, pl_gain degeneration 45 ohm, 8 followers, top segment 7 cells", "11.82 dB", "code 31 at slow 8.62 GHz"
 
-The final circuit has the last line with unit cells 5% larger. Table 5
-gives its figures from the trim, p1db, tune, tunesweep and loopgain
-benches on the nominal part, run outside CI before the clean-clone
-sign-off.
+The circuit kept the last line with unit cells 5% larger, and section 17
+gives the changes made after the first clean-clone sign-off. Table 5
+gives the final circuit's figures from the sign-off run that the README
+records (a clean clone of commit f2b1908), with S21 over the ten seeds.
 
-.. csv-table:: Table 5. Final circuit, nominal part
+.. csv-table:: Table 5. Final circuit in the sign-off run
    :header: "Figure", "tt", "slow", "fast"
    :widths: 40, 16, 16, 16
 
-   "P1dB, worst target", "-35.10 dBm", "-35.66 dBm", "-34.82 dBm"
-   "NF, worst target", "11.40 dB", "10.77 dB", "11.84 dB"
-   "S21 at the trimmed centre", "15.02 to 15.75 dB", "13.80 to 15.06 dB", "14.76 to 16.17 dB"
-   "bandwidth at 7.5 GHz", "1.25 GHz", "1.25 GHz", "1.34 GHz"
-   "fc at codes 0 and 31", "5.20, 9.34 GHz", "4.95, 8.72 GHz", "5.60, 10.20 GHz"
-   "largest step of the tune curve", "2.83%", "2.80%", "2.95%"
-   "fraction of threshold at Q code 15", "0.63 to 0.81", "0.57 to 0.73", "0.60 to 0.78"
+   "P1dB, worst target", "-35.26 dBm", "-35.79 dBm", "-35.47 dBm"
+   "NF, worst target", "11.50 dB", "10.77 dB", "11.98 dB"
+   "S21 at the trimmed centre, 10 seeds", "14.45 to 15.62 dB", "13.56 to 15.61 dB", "14.48 to 16.29 dB"
+   "bandwidth at 7.5 GHz", "1.35 GHz", "1.24 GHz", "1.26 GHz"
+   "fc at codes 0 and 31", "5.30, 9.40 GHz", "5.05, 8.81 GHz", "5.70, 10.23 GHz"
+   "largest step of the tune curve", "2.78%", "2.75%", "2.83%"
+   "fraction of threshold at Q code 15", "0.69 to 0.86", "0.61 to 0.77", "0.65 to 0.83"
 
-P1dB at 17 dB of S21 at 6.5 GHz, which the p1db bench prints as its own
-case, is -36.4, -38.7 and -34.5 dBm.
+The margins that the revised plan aims at (P1dB at -35 dBm and NF at
+11.5 dB) are missed at every corner for P1dB and at fast for NF.
+
 
 16 Crossings
 ============
@@ -308,31 +309,32 @@ case, is -36.4, -38.7 and -34.5 dBm.
 The locked corners pair slow devices with cold and fast devices with hot.
 `make crossings` runs the tune, kick, loopgain and drift benches and the
 nominal trim at seven corners that cross them, and records every figure
-in doc/crossings.csv. Table 6 holds the acceptance figures of the
-revised plan at tt and at the four crossings that it names, from that
-run and, for tt, from the runs of section 15.
+in doc/crossings.csv (run on commit f2b1908). Table 6 holds the
+acceptance figures of the revised plan at tt, from the sign-off run, and
+at the four crossings that it names.
 
 .. csv-table:: Table 6. Acceptance at tt and the crossings, nominal part
    :header: "Corner", "fc at codes 0 and 31", "kick at Q code 15", "threshold fraction at Q code 15", "trim"
    :widths: 22, 18, 14, 18, 28
 
-   "tt", "5.20, 9.34 GHz", "0.007", "0.63 to 0.81", "all three targets, S21 15.0 to 15.7 dB"
-   "ss, wcs, 85 C, 1.43 V", "3.76, 6.81 GHz", "0.013", "0.48 to 0.67", "6.5 GHz at 14.3 dB, 7.5 GHz out of range at 6.85 GHz, 8.5 GHz out of range"
-   "ff, bcs, -40 C, 1.58 V", "7.75, 13.66 GHz", "0.076", "0.68 to 0.80", "6.5 GHz out of range"
-   "ss devices, bcs passives, 27 C", "5.11, 9.26 GHz", "0.100", "0.40 to 0.64", "6.5 GHz at 15.2 dB, 7.5 GHz wider than 1.3 GHz at every Q code"
-   "ff devices, wcs passives, 27 C", "5.25, 9.41 GHz", "0.98", "0.90 to 1.04", "all three targets, S21 14.6 to 15.0 dB, but the top Q code rings"
+   "tt", "5.30, 9.40 GHz", "0.004", "0.69 to 0.86", "all three targets, S21 14.5 to 15.6 dB over the seeds"
+   "ss, wcs, 85 C, 1.43 V", "3.83, 6.85 GHz", "0.012", "0.50 to 0.69", "6.5 GHz at 15.0 dB, 7.5 and 8.5 GHz out of range"
+   "ff, bcs, -40 C, 1.58 V", "7.90, 13.75 GHz", "0.040", "0.74 to 0.86", "6.5 GHz out of range"
+   "ss devices, bcs passives, 27 C", "5.19, 9.27 GHz", "0.082", "0.44 to 0.66", "all three targets, S21 14.7 to 15.8 dB"
+   "ff devices, wcs passives, 27 C", "5.37, 9.51 GHz", "1.00", "0.95 to 1.12", "all three targets, S21 15.0 to 15.2 dB, but the top Q code rings"
 
-Every crossing misses at least one criterion. The two crossings of
-temperature against process miss coverage, because fc moves +18% at
--40 C and -12% at 85 C (drift bench) and the span is 1.8:1. The two
-crossings of devices against passives spread the loop gain 2.6:1 at the
-top Q code, so one cannot reach the bandwidth bound and the other
-oscillates with the Q device off. The ΔVBE tails of section 12 did not
-narrow this spread. At the other crossings the trim met every target
-except S21 of 17.6 dB at 7.5 GHz at tt and -40 C and an NF of 12.6 dB at
-tt and 85 C. The own rows tune_low_temps, tune_high_temps, fc_drift and
-loop_margin_reach print the locked corners' share of these misses in
-every sign-off.
+Three of the four crossings miss a criterion. The two crossings of
+temperature against process miss coverage, because fc moves about +18%
+at -40 C and -12% at 85 C after a 27 C trim (drift bench) and the span is
+1.8:1. ff devices with wcs passives reach more loop gain than the Q
+device's off state allows, so the top Q code rings, and the loop-gain
+spread at the top Q code over the crossings is 0.44 to 1.12 of threshold,
+against the 1.3:1 that the plan asks for. The ΔVBE tails of section 12
+did not narrow this spread. At the other crossings the trim met every
+target, with an NF of 12.15 dB at ff, 85 C, 1.43 V and 12.67 dB at tt and
+85 C, above the 12 dB that the locked corners meet. The own rows
+tune_low_temps, tune_high_temps, fc_drift and loop_margin_reach print the
+locked corners' share of these misses in every sign-off.
 
 17 S21 over the mismatch seeds
 ==============================

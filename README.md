@@ -44,60 +44,70 @@ the DAC switches directly.
 ## Results
 
 The table below is copied from `spec/table.md` of the sign-off run made by
-`.ci/run` on a clean clone of commit b2f3f6e on 2026-12-19
-(`signoff run signoff/pesto_loop.toml`, kind models, 860 s on 8 cores).
-Every figure is from the schematic with estimated wire loads, at the
-corners tt, slow and fast, and the trimmed rows from 10 fixed mismatch
-seeds a corner. The rows after the power, kick, Rollett and model rows are
-stretch rows, the specification's and the project's own, which gate
-nothing. The run ended `SIGNOFF OPEN`, with the misses on the pending list.
+`.ci/run` on a clean clone of commit f2b1908 on 2026-12-20
+(`signoff run signoff/pesto_loop.toml`, kind models, 686 s on 8 cores;
+the whole of `.ci/run` took 11 min 47 s and 83 CPU-minutes). Every figure
+is from the schematic with estimated wire loads, at the corners tt, slow
+and fast, and the trimmed rows from 10 fixed mismatch seeds a corner. The
+rows after the power, kick, Rollett and model rows are stretch rows, the
+specification's and the project's own, which gate nothing. The run ended
+`SIGNOFF OPEN`, with the misses on the pending list.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| centre frequency at frequency code 16 and Q code 8 | at least 6.5, at most 8.5 | 7.3098 | GHz | tt | 7.3098 | 7.3098 | met on the schematic |
-| centre frequency at frequency code 0 and Q code 8 | at most 6.37 | 5.8593 | GHz | fast | 5.0494 | 5.8593 | met on the schematic |
-| centre frequency at frequency code 31 and Q code 8 | at least 8.67 | 8.8092 | GHz | slow | 8.8092 | 10.58 | met on the schematic |
-| trimmed centre frequency against 6.5 GHz | at least -2, at most 2 | 1.1377 | % | fast sample 9 | -0.95872 | 1.1377 | met on the schematic |
-| trimmed centre frequency against 7.5 GHz | at least -2, at most 2 | 1.5195 | % | tt sample 7 | -1.0839 | 1.5195 | met on the schematic |
-| trimmed centre frequency against 8.5 GHz | at least -2, at most 2 | 1.3789 | % | fast sample 9 | -1.0024 | 1.3789 | met on the schematic |
-| S21 at the trimmed centre, 6.5 GHz target | at least 13, at most 17 | 16.421 | dB | tt sample 9 | 14.776 | 16.421 | met on the schematic |
-| S21 at the trimmed centre, 7.5 GHz target | at least 13, at most 17 | 16.625 | dB | tt sample 9 | 14.218 | 16.625 | met on the schematic |
-| S21 at the trimmed centre, 8.5 GHz target | at least 13, at most 17 | 13.347 | dB | slow sample 8 | 13.347 | 15.896 | met on the schematic |
-| -3 dB bandwidth at the trimmed 7.5 GHz codes | at least 0.6, at most 1.5 | 0.93488 | GHz | slow | 0.93488 | 1.0931 | met on the schematic |
-| worst S11 from 6.5 to 8.5 GHz at each of the three trimmed code pairs | at most -9 | -19.274 | dB | fast | -20.989 | -19.274 | met on the schematic |
-| noise figure from .noise at the trimmed centre, worst of the three targets | at most 12 | 12.517 | dB | fast | 11.916 | 12.517 | missed on the schematic |
-| input 1-dB compression at the trimmed codes, worst of the three targets | at least -36 | -41.566 | dBm | tt | -41.566 | -41.116 | missed on the schematic |
-| supply power at the top frequency code, from a transient | at most 45 | 28.395 | mW | tt | 28.395 | 28.395 | met on the schematic |
-| differential ring 15 to 20 ns after a kick over that 1 to 6 ns after, top Q code | at most 0.5 | 0.0029328 |  | slow | 0.0010849 | 0.0029328 | met on the schematic |
-| least Rollett factor from 1 to 20 GHz at the top Q code | at least 1 | 51.836 |  | fast | 51.836 | 476.27 | met on the schematic |
+| centre frequency at frequency code 16 and Q code 8 | at least 6.5, at most 8.5 | 7.1857 | GHz | tt | 7.1857 | 7.1857 | met on the schematic |
+| centre frequency at frequency code 0 and Q code 8 | at most 6.37 | 5.6983 | GHz | fast | 5.0495 | 5.6983 | met on the schematic |
+| centre frequency at frequency code 31 and Q code 8 | at least 8.67 | 8.8072 | GHz | slow | 8.8072 | 10.229 | met on the schematic |
+| trimmed centre frequency against 6.5 GHz | at least -2, at most 2 | 1.0523 | % | tt sample 6 | -0.99368 | 1.0523 | met on the schematic |
+| trimmed centre frequency against 7.5 GHz | at least -2, at most 2 | 0.82177 | % | fast sample 10 | -0.7752 | 0.82177 | met on the schematic |
+| trimmed centre frequency against 8.5 GHz | at least -2, at most 2 | -0.97711 | % | tt sample 5 | -0.97711 | 0.83503 | met on the schematic |
+| S21 at the trimmed centre, 6.5 GHz target | at least 13, at most 17 | 15.452 | dB | tt sample 7 | 14.599 | 15.452 | met on the schematic |
+| S21 at the trimmed centre, 7.5 GHz target | at least 13, at most 17 | 16.288 | dB | fast sample 10 | 14.449 | 16.288 | met on the schematic |
+| S21 at the trimmed centre, 8.5 GHz target | at least 13, at most 17 | 13.558 | dB | slow sample 5 | 13.558 | 15.623 | met on the schematic |
+| -3 dB bandwidth at the trimmed 7.5 GHz codes | at least 0.6, at most 1.5 | 1.3458 | GHz | tt | 1.2355 | 1.3458 | met on the schematic |
+| worst S11 from 6.5 to 8.5 GHz at each of the three trimmed code pairs | at most -9 | -19.316 | dB | fast | -21.026 | -19.316 | met on the schematic |
+| noise figure from .noise at the trimmed centre, worst of the three targets | at most 12 | 11.98 | dB | fast | 10.774 | 11.98 | met on the schematic |
+| input 1-dB compression at the trimmed codes, worst of the three targets | at least -36 | -35.789 | dBm | slow | -35.789 | -35.258 | met on the schematic |
+| supply power at the top frequency code, from a transient | at most 45 | 29.387 | mW | tt | 29.387 | 29.387 | met on the schematic |
+| differential ring 15 to 20 ns after a kick over that 1 to 6 ns after, top Q code | at most 0.5 | 0.026306 |  | slow | 0.0037699 | 0.026306 | met on the schematic |
+| least Rollett factor from 1 to 20 GHz at the top Q code | at least 1 | 124.45 |  | tt | 124.45 | 416.76 | met on the schematic |
 | largest difference of the model's centre frequency from the transistors, across codes | at most 1.5 |  | % |  |  |  | not measured |
-| input third-order intercept at the trimmed 7.5 GHz codes | at least -25 | -34.174 | dBm | slow | -34.174 | -32.928 | missed on the schematic (stretch) |
-| spread of Q after trim at 7.5 GHz, sigma over mean | at most 0.1 | 0.060724 |  | tt, sigma/mean of 10 samples | 0.023044 | 0.060724 | met on the schematic (stretch) |
-| largest fraction of the oscillation threshold at Q code 15, frequency codes 0, 15, 31 | at most 0.95 | 0.94584 |  | fast | 0.81632 | 0.94584 | met on the schematic (stretch) |
-| least fraction of the oscillation threshold at Q code 15, enough for Q 8 | at least 0.74 | 0.68131 |  | slow | 0.68131 | 0.79043 | missed on the schematic (stretch) |
-| spread of that fraction over the frequency codes at Q code 15 | at most 1.5 | 1.1982 |  | slow | 1.185 | 1.1982 | met on the schematic (stretch) |
-| loop gain T0 at frequency code 0, Q code 0 | no limit | 5.1938 |  | tt | 4.8417 | 5.1938 | measured on the schematic (stretch) |
-| oscillation threshold at frequency code 0, Q code 0 | no limit | 9.038 |  | tt | 8.9738 | 9.1244 | measured on the schematic (stretch) |
-| 180-degree frequency of the loop at frequency code 0, Q code 0 | no limit | 6.486 | GHz | tt | 6.2852 | 7.1274 | measured on the schematic (stretch) |
-| loop gain T0 at frequency code 15, Q code 0 | no limit | 6.156 |  | tt | 5.6287 | 6.156 | measured on the schematic (stretch) |
-| oscillation threshold at frequency code 15, Q code 0 | no limit | 8.5356 |  | tt | 8.4432 | 8.5762 | measured on the schematic (stretch) |
-| 180-degree frequency of the loop at frequency code 15, Q code 0 | no limit | 7.9245 | GHz | tt | 7.6697 | 8.6919 | measured on the schematic (stretch) |
-| loop gain T0 at frequency code 31, Q code 0 | no limit | 7.8432 |  | tt | 6.9025 | 8.0265 | measured on the schematic (stretch) |
-| oscillation threshold at frequency code 31, Q code 0 | no limit | 10.437 |  | tt | 10.05 | 10.62 | measured on the schematic (stretch) |
-| 180-degree frequency of the loop at frequency code 31, Q code 0 | no limit | 10.621 | GHz | tt | 10.112 | 11.739 | measured on the schematic (stretch) |
-| loop gain T0 at frequency code 0, Q code 15 | no limit | 7.6119 |  | tt | 6.6025 | 7.686 | measured on the schematic (stretch) |
-| oscillation threshold at frequency code 0, Q code 15 | no limit | 9.7386 |  | tt | 9.6909 | 9.7386 | measured on the schematic (stretch) |
-| 180-degree frequency of the loop at frequency code 0, Q code 15 | no limit | 5.8662 | GHz | tt | 5.7956 | 6.3893 | measured on the schematic (stretch) |
-| loop gain T0 at frequency code 15, Q code 15 | no limit | 9.0209 |  | tt | 7.6793 | 9.235 | measured on the schematic (stretch) |
-| oscillation threshold at frequency code 15, Q code 15 | no limit | 9.7394 |  | tt | 9.4072 | 9.8681 | measured on the schematic (stretch) |
-| 180-degree frequency of the loop at frequency code 15, Q code 15 | no limit | 7.2901 | GHz | tt | 7.1746 | 7.9322 | measured on the schematic (stretch) |
-| loop gain T0 at frequency code 31, Q code 15 | no limit | 11.57 |  | tt | 9.4823 | 12.236 | measured on the schematic (stretch) |
-| oscillation threshold at frequency code 31, Q code 15 | no limit | 12.551 |  | tt | 11.68 | 12.936 | measured on the schematic (stretch) |
-| 180-degree frequency of the loop at frequency code 31, Q code 15 | no limit | 9.8784 | GHz | tt | 9.5411 | 10.847 | measured on the schematic (stretch) |
-| largest step of the centre frequency between neighbouring codes, Q code 8 | at most 3 | 3.5517 | % | tt | 3.3432 | 3.5517 | missed on the schematic (stretch) |
-| time for supply current and Q gate to settle after the trim pins rise | at most 300 | 155.21 | ns | fast | 127.02 | 155.21 | met on the schematic (stretch) |
-| centre frequency at code 0 of each process set at -40 C and 85 C | at most 6.37 | 7.9488 | GHz | fast temp=-40 | 3.8995 | 7.9488 | missed on the schematic (stretch) |
-| centre frequency at code 31 of each process set at -40 C and 85 C | at least 8.67 | 6.9463 | GHz | slow temp=85 | 6.9463 | 14.049 | missed on the schematic (stretch) |
+| input third-order intercept at the trimmed 7.5 GHz codes | at least -25 | -31.332 | dBm | slow | -31.332 | -29.794 | missed on the schematic (stretch) |
+| spread of Q after trim at 7.5 GHz, sigma over mean | at most 0.1 | 0.042689 |  | fast, sigma/mean of 10 samples | 0.029207 | 0.042689 | met on the schematic (stretch) |
+| largest fraction of the oscillation threshold at Q code 15, frequency codes 0, 15, 31 | at most 0.95 | 0.86336 |  | tt | 0.76671 | 0.86336 | met on the schematic (stretch) |
+| least fraction of the oscillation threshold at Q code 15, enough for Q 8 | at least 0.74 | 0.61348 |  | slow | 0.61348 | 0.68733 | missed on the schematic (stretch) |
+| spread of that fraction over the frequency codes at Q code 15 | at most 1.5 | 1.2749 |  | fast | 1.2498 | 1.2749 | met on the schematic (stretch) |
+| loop gain T0 at frequency code 0, Q code 0 | no limit | 3.6774 |  | tt | 3.4087 | 5.4661 | measured on the schematic (stretch) |
+| oscillation threshold at frequency code 0, Q code 0 | no limit | 12.105 |  | tt | 11.82 | 12.838 | measured on the schematic (stretch) |
+| 180-degree frequency of the loop at frequency code 0, Q code 0 | no limit | 8.1269 | GHz | tt | 6.914 | 8.8639 | measured on the schematic (stretch) |
+| loop gain T0 at frequency code 15, Q code 0 | no limit | 4.3319 |  | tt | 4.1154 | 6.2243 | measured on the schematic (stretch) |
+| oscillation threshold at frequency code 15, Q code 0 | no limit | 9.6333 |  | tt | 9.6087 | 10.778 | measured on the schematic (stretch) |
+| 180-degree frequency of the loop at frequency code 15, Q code 0 | no limit | 9.3772 | GHz | tt | 8.2033 | 10.239 | measured on the schematic (stretch) |
+| loop gain T0 at frequency code 31, Q code 0 | no limit | 5.2185 |  | tt | 5.1811 | 7.0367 | measured on the schematic (stretch) |
+| oscillation threshold at frequency code 31, Q code 0 | no limit | 11.301 |  | tt | 11.262 | 13.163 | measured on the schematic (stretch) |
+| 180-degree frequency of the loop at frequency code 31, Q code 0 | no limit | 12.686 | GHz | tt | 11.279 | 13.773 | measured on the schematic (stretch) |
+| loop gain T0 at frequency code 0, Q code 15 | no limit | 9.5386 |  | tt | 8.6048 | 9.5386 | measured on the schematic (stretch) |
+| oscillation threshold at frequency code 0, Q code 15 | no limit | 13.878 |  | tt | 13.161 | 14.545 | measured on the schematic (stretch) |
+| 180-degree frequency of the loop at frequency code 0, Q code 15 | no limit | 6.3315 | GHz | tt | 6.1601 | 6.9625 | measured on the schematic (stretch) |
+| loop gain T0 at frequency code 15, Q code 15 | no limit | 11.343 |  | tt | 10.206 | 11.343 | measured on the schematic (stretch) |
+| oscillation threshold at frequency code 15, Q code 15 | no limit | 13.138 |  | tt | 12.54 | 13.311 | measured on the schematic (stretch) |
+| 180-degree frequency of the loop at frequency code 15, Q code 15 | no limit | 7.7299 | GHz | tt | 7.5166 | 8.4666 | measured on the schematic (stretch) |
+| loop gain T0 at frequency code 31, Q code 15 | no limit | 14.247 |  | tt | 11.701 | 14.247 | measured on the schematic (stretch) |
+| oscillation threshold at frequency code 31, Q code 15 | no limit | 17.767 |  | tt | 16.782 | 17.767 | measured on the schematic (stretch) |
+| 180-degree frequency of the loop at frequency code 31, Q code 15 | no limit | 10.709 | GHz | tt | 10.441 | 11.67 | measured on the schematic (stretch) |
+| largest step of the centre frequency between neighbouring codes, Q code 8 | at most 3 | 2.8346 | % | fast | 2.7463 | 2.8346 | met on the schematic (stretch) |
+| time for supply current and Q gate to settle after the trim pins rise | at most 300 | 132.7 | ns | tt | 55.651 | 132.7 | met on the schematic (stretch) |
+| centre frequency at code 0 of each process set at -40 C and 85 C | at most 6.37 | 7.9018 | GHz | fast temp=-40 | 3.8293 | 7.9018 | missed on the schematic (stretch) |
+| centre frequency at code 31 of each process set at -40 C and 85 C | at least 8.67 | 6.8473 | GHz | slow temp=85 | 6.8473 | 13.747 | missed on the schematic (stretch) |
+| largest move of fc at -40 C and 85 C from its value at 27 C, frequency codes 0, 16, 31, Q code 8 | at most 2 | 20.458 | % | fast | 16.646 | 20.458 | missed on the schematic (stretch) |
+| move of fc from 1.43 V to 1.58 V at 27 C, frequency code 16, Q code 8 | no limit | 4.8325 | % | tt | 4.7244 | 4.8325 | measured on the schematic (stretch) |
+| ring after the trim's own kick at its final codes, worst of the three targets | at most 0.5 | 0.0068944 |  | fast | 0.0026388 | 0.0068944 | met on the schematic (stretch) |
+
+Three margins are thin: P1dB is -35.79 dBm at slow against -36 dBm, the
+NF is 11.98 dB at fast against 12 dB, and S21 at 8.5 GHz falls to
+13.56 dB in one seed at slow. The design failures note, sections 11 to
+17, gives the trials behind these figures, and `doc/crossings.csv` holds
+the crossing runs.
 
 ## Status
 
@@ -116,13 +126,16 @@ measured, and widened the loop-gain spread at the locked corners, so the
 tails are on iref again (design failures, section 12). The own rows for
 the drift of fc over temperature, the tuning range of each process set at
 -40 C and 85 C and the reach of the top Q code are missed and stand on
-the pending list. Not built yet: the layout and extraction of pl_input,
+the pending list. At the crossings of process, passives, supply and
+temperature that `make crossings` runs, ff devices with wcs passives ring
+at the top Q code, and three other crossings cannot trim every target
+(design failures, section 16). Not built yet: the layout and extraction of pl_input,
 pl_gain and pl_qctl, the SystemVerilog model with its bench and the
 model_fc row, the trim yield on the model, the planted pl_fdac and layout
 faults, and the datasheet. The planted swapped cross-coupling in pl_core
 is caught by the passband row.
 
-A code change settles within about 110 ns (settle bench), so a tester
+A code change settles within about 130 ns (settle bench), so a tester
 waits at least that long before it measures.
 
 ## Use
