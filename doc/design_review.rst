@@ -60,15 +60,15 @@ case threatens, or says that the fault only wastes work.
 ==============
 
 A later review of the revised plan found the four cases of Table 2. Their status and cover are
-taken from the first-cut measurements.
+taken from the sign-off run that the README records.
 
 .. csv-table:: Table 2. Later review cases
    :header: "Case", "Failing case", "Severity", "Fix", "Covered by", "Status"
    :widths: 5, 30, 14, 27, 12, 12
 
-   "S1", "The sign-off corners pair rsil's process spread with temperature so that the two cancel, and a typical part may miss 8.5 GHz at 85 C or 6.5 GHz at -40 C.", "tune_low, tune_high, fc_error_6g5, fc_error_8g5", "Tune and trim are run at -40 C and 85 C on each process set.", "tune at -40 C and 85 C on each process set (own stretch rows)", "holds and is open: code 0 is at 7.95 GHz at fast and -40 C, code 31 at 6.95 GHz at slow and 85 C"
-   "S2", "Raising the followers' current together with C3 holds the n3 pole but leaves their distortion unchanged, so P1dB stays near -43 dBm.", "p1db", "None in the followers, because their distortion follows the pole they set. The fallback of the architecture, section 1, stands if p1db misses.", "p1db at every corner", "holds and is open: -40 to -42 dBm, and a third-stage trial reached only -38.5 dBm"
-   "S3", "A directly driven linear 5-bit DAC makes its largest relative step at code 0, so a 1.8:1 span pushes that step above 3%.", "fc_error rows", "pl_fdac has two segments, and trim_f4 gates extra cells in series with each lower bit.", "make tune-sweep at tt and the tunesweep bench at every corner", "partly fixed and open: the largest step is 3.3 to 3.6%"
+   "S1", "The sign-off corners pair rsil's process spread with temperature so that the two cancel, and a typical part may miss 8.5 GHz at 85 C or 6.5 GHz at -40 C.", "tune_low, tune_high, fc_error_6g5, fc_error_8g5", "Tune and trim are run at -40 C and 85 C on each process set.", "tune at -40 C and 85 C on each process set (own stretch rows)", "holds and is open: code 0 is at 7.90 GHz at fast and -40 C, code 31 at 6.85 GHz at slow and 85 C"
+   "S2", "Raising the followers' current together with C3 holds the n3 pole but leaves their distortion unchanged, so P1dB stays near -43 dBm.", "p1db", "None in the followers, because their distortion follows the pole they set. The fallback of the architecture, section 1, stands if p1db misses.", "p1db at every corner", "holds for the followers, and P1dB is met by moving gain out of the loop: -35.3 to -35.8 dBm"
+   "S3", "A directly driven linear 5-bit DAC makes its largest relative step at code 0, so a 1.8:1 span pushes that step above 3%.", "fc_error rows", "pl_fdac has four segments, selected by trim_f4 and trim_f3, with the least step growing from 1 to 7 unit cells.", "make tune-sweep at tt and the tunesweep bench at every corner", "fixed: the largest step is 2.75 to 2.83%"
    "S4", "The threshold falls and then rises across the codes, so a feedback tail scaled with the followers' current widens the loop-gain spread.", "kick at fast, bw_7g5 and s21 rows at slow", "The tail has a fixed offset of 1.33 mA and rises with the code, and the spread is measured at codes 0, 15 and 31.", "loopgain at codes 0, 15 and 31 at every corner", "fixed: with the tail rising with the code, the spread over codes is 1.2:1 at each corner, within the 1.5:1 budget"
 
 3a Review of the revision after the first circuit

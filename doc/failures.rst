@@ -61,7 +61,7 @@ resistance that limited the n3 range.
 
 An sg13_hv_pmos of 2 to 10 um across n2 moved the loop gain by under 10%
 with its gate at ground, because its threshold leaves little overdrive at
-an n2 level near 1.25 V. The device is now 60 um wide, which moves the
+an n2 level near 1.25 V. The device was made 60 um wide, which moved the
 fraction of threshold from 0.94 to 0.65 over vq from 0.6 V to 0 V. Its
 capacitance is part of the n2 pole, and fc moves by up to 13% over the Q
 range, which the trim search follows.
@@ -111,7 +111,7 @@ feedback degeneration (1.3) and the follower mirrors (1.3). R1 was
 raised to 150 ohm and the degeneration to 48 ohm a unit, with the
 feedback tail scaled by two thirds, which lowers G_fb and with it every
 share that reaches n1 through it. That gave a noise factor near 17. The
-trimmed NF is now 12.52 dB worst over the corners, so the row stays
+trimmed NF of the first circuit was 12.52 dB worst over the corners, so the row stayed
 pending. The CB pair's share is about twice what the architecture,
 section 4.5, assumed.
 
@@ -125,7 +125,7 @@ swing reaches about 1 VT, which costs about 12% of their fundamental
 against the 4% that a Q near 9 allows. This confirms the later review's
 case that scaling the followers' current with C3 cannot help. The change
 of section 7 lowers Q at 15 dB of S21 to about 7, which gained about
-1 dB. P1dB is now -41.6 dBm worst over the corners, so the row stays
+1 dB. P1dB of the first circuit was -41.6 dBm worst over the corners, so the row stayed
 pending.
 
 9 Code changes in transient benches
@@ -263,7 +263,8 @@ At 400 um it lands at Q code 6 there, with -35.8 dBm.
 
 The bandwidth bound of 1.4 GHz, read by tones at the target and
 0.7 GHz either side, let the swept bandwidth reach 1.49 GHz at fast,
-because the response is lopsided. The bound is now 1.3 GHz.
+because the response is lopsided. The bound was set to 1.3 GHz, and
+section 17 gives the final reading.
 
 15 Noise at fast and the feedback tail
 ======================================
