@@ -19,7 +19,7 @@ sys.path.insert(0, str(HERE))
 import measure                                        # noqa: E402
 import search                                         # noqa: E402
 from measure import MeasureError                      # noqa: E402
-from session import SimulationError, Simulator, vector_alter, write_spiceinit   # noqa: E402
+from session import Closing, SimulationError, Simulator, vector_alter, write_spiceinit   # noqa: E402
 
 TARGETS           = {"6g5": 6.5e9, "7g5": 7.5e9, "8g5": 8.5e9}
 BANDWIDTH_BOUNDS  = {"7g5": 1.4e9}
@@ -120,7 +120,7 @@ def trim_levels(fcode, qcode, vdig):
 
 # ---------------------------------------------------------------- device under trim
 
-class LoopBench:
+class LoopBench(Closing):
     """pesto_loop in its fixture, on one deck kind ('ac' or 'tran')."""
 
     def __init__(self, kind, folder, includes, vdig, log):
@@ -131,11 +131,11 @@ class LoopBench:
                                    setup, log)
         self.vdig = vdig
 
-    def __enter__(self):
-        return self
+    def close(self):
+        self.simulator.close()
 
-    def __exit__(self, kind, value, trace):
-        self.simulator.__exit__(kind, value, trace)
+    def kill(self):
+        self.simulator.kill()
 
     @property
     def counts(self):
