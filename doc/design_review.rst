@@ -83,7 +83,7 @@ named.
    :header: "Case", "Failing case", "Severity", "Fix", "Covered by", "Status"
    :widths: 5, 28, 12, 27, 14, 14
 
-   "R20", "Heavy emitter degeneration for ratio gains needs 0.46 V on R1 and 0.54 V on R2, where 0.19 and 0.28 V fit at slow.", "s21 rows, bw_7g5, trimmed fc rows, kick", "Light degeneration in the load's material: pl_gain has 8 units, 36 ohm of rppd a unit and a 0.35 V load drop. The feedback pair keeps 2 units, because 4 raised the feedback transconductance and with it Q at 15 dB. Tails from ΔVBE references were built and withdrawn, because they widened the spread at the locked corners (design failures, sections 11 and 12).", "loopgain at the locked corners, kick, and make crossings", "open: 0.61 to 0.86 of threshold at Q code 15 over the locked corners, and a wider spread over the crossings (design failures, section 16)"
+   "R20", "Heavy emitter degeneration for ratio gains needs 0.46 V on R1 and 0.54 V on R2, where 0.19 and 0.28 V fit at slow.", "s21 rows, bw_7g5, trimmed fc rows, kick", "Light degeneration in the load's material: pl_gain has 8 units, 36 ohm of rppd a unit and a 0.35 V load drop. The feedback pair keeps 2 units, because 4 raised the feedback transconductance and with it Q at 15 dB. Tails from ΔVBE references were built and withdrawn, because they widened the spread at the locked corners (design failures, sections 11 and 12).", "loopgain at the locked corners, kick, and make crossings", "open: 0.61 to 0.86 of threshold at Q code 15 over the locked corners; ff devices with wcs passives reach 0.95 to 1.12 and ring, out of reach after three attempts with tracking tails (design failures, sections 16 and 18)"
    "R21", "An interpolating feedback pair's small half carries most of the loop signal and costs about 1.1 dB of gain at -36 dBm.", "p1db", "Not built. The follower-pole scheme stays.", "p1db at every corner", "holds: P1dB -35.3 dBm worst over the targets at tt"
    "R22", "With the output resistor shorted the trim lands at Q near 5, a bandwidth of 1.57 GHz at fast, and S21 at a given Q moves about 2 dB each way over the crossings.", "bw_7g5", "The Q search stops where the bandwidth at 7.5 GHz would pass 1.4 GHz, read by two tones about the swept peak. The CB pair on ΔVBE over rsil was withdrawn with the other ΔVBE tails.", "unit tests of the bounded Q search, the bw_7g5 and s21 rows", "bound built and tested; S21 at the bound still moves over the corners (design failures, sections 11 and 16)"
    "R23", "The crossings need a span of 2.24 to 2.32:1 with R1 in rsil, more than the scheme's 1.78:1.", "wastes work", "None within rsil loads. A blend of iref and ΔVBE over rppd for the followers took code 31 at slow below the tune row, so the reference is iref.", "fc_drift own row and make crossings", "open: fc moves +18% at -40 C and -12% at 85 C, and the temperature crossings miss a target"
@@ -124,7 +124,7 @@ which gate nothing. Table 3 lists each cover and whether it exists in the first 
    "tune at -40 C and 85 C on each process set", "tt, slow, fast", "exists"
    "planted pl_fdac fault and planted layout fault", "tt, slow, fast", "still to come"
    "drift, fc at -40 C and 85 C against 27 C, and fc against supply", "tt, slow, fast", "exists"
-   "startup, bias outputs after a vcc ramp", "tt, slow, fast", "exists"
+   "power-up, vcc ramp with iref present, the macro starts and the loop stays quiet", "slow, fast", "still to come (the ΔVBE bias and its start-up bench were withdrawn, design failures, section 12)"
    "trim's own kick at the final codes", "tt, slow, fast", "exists"
    "make crossings, benches at the crossings of process, passives, supply and temperature", "seven crossings", "exists, not part of CI"
 

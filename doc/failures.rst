@@ -331,7 +331,7 @@ at -40 C and -12% at 85 C after a 27 C trim (drift bench) and the span is
 device's off state allows, so the top Q code rings, and the loop-gain
 spread at the top Q code over the crossings is 0.44 to 1.12 of threshold,
 against the 1.3:1 that the plan asks for. The ΔVBE tails of section 12
-did not narrow this spread. At the other crossings the trim met every
+did not narrow this spread (section 18). At the other crossings the trim met every
 target, with an NF of 12.15 dB at ff, 85 C, 1.43 V and 12.67 dB at tt and
 85 C, above the 12 dB that the locked corners meet. The own rows
 tune_low_temps, tune_high_temps, fc_drift and loop_margin_reach print the
@@ -371,3 +371,77 @@ increasing". Near the stop time ngspice took steps below a femtosecond,
 which the default nine digits of wrdata print as equal times. The trim
 now sets numdgt to 15 in its run folder, and a unit test writes times a
 femtosecond apart and reads them back distinct.
+
+18 Top Q code at the crossings
+==============================
+
+ff devices with wcs passives at 27 C reach 0.95 to 1.12 of the
+oscillation threshold at Q code 15 (section 16), and ring at frequency
+code 15. To find what sets this, the loopgain bench was run at 27 C and
+1.5 V with one model set moved at a time (nominal part, commit 23fddef).
+For the HBT rows the kit's corner factors were applied one group at a
+time. Table 7 gives the fraction of threshold at Q code 15.
+
+.. csv-table:: Table 7. Fraction of threshold at Q code 15, one model set moved
+   :header: "Model set", "Code 0", "Code 15", "Code 31"
+   :widths: 40, 14, 14, 14
+
+   "all typical", "0.687", "0.863", "0.802"
+   "rsil wcs", "0.780", "0.944", "0.849"
+   "rppd wcs", "0.716", "0.892", "0.821"
+   "every resistor wcs", "0.815", "0.978", "0.871"
+   "every resistor bcs", "0.559", "0.741", "0.723"
+   "HBT bcs", "0.798", "0.971", "0.882"
+   "HBT wcs", "0.593", "0.770", "0.732"
+   "HBT wcs, series resistances only", "0.636", "0.794", "0.738"
+   "HBT wcs, capacitances and transit time only", "0.658", "0.852", "0.807"
+   "MOS ff", "0.721", "0.874", "0.799"
+   "MOS ss", "0.652", "0.851", "0.804"
+   "MIM wcs", "0.706", "0.871", "0.799"
+
+R1 in rsil and the HBT series resistances set most of the spread, and the
+two add at ff devices with wcs passives. The weakest cases are ss devices
+with bcs passives, where the trim needs Q code 15 for the 7.5 and 8.5 GHz
+targets (S21 of 15.8 and 14.7 dB), and slow, where the 8.5 GHz target
+needs frequency code 27 at Q code 15 (13.56 dB over the ten seeds). A
+lower top Q code scales every corner alike, so it cannot take ff devices
+with wcs passives below threshold without losing those targets.
+
+Tail currents that track the corners were tried on an exploration copy of
+the netlists, with the CB sinks, pl_gain's tail and the fixed feedback
+tail fed from their own reference current a corner (ideal sources, not
+part of the design). All three tails moved by 10% move the fraction at
+code 15 by 6%, because the degeneration that compression needs makes the
+gain a weak function of current. Table 8 gives the range over codes 0,
+15 and 31 for three references: iref as built, tails inversely
+proportional to their load's resistor (the passive corner only), and
+tails that hold each stage's transconductance times its load at its
+typical value, with the HBT emitter resistance taken in (a
+constant-gain reference, computed a corner from the kit's factors),
+with and without its temperature term.
+
+.. csv-table:: Table 8. Fraction of threshold at Q code 15 with tracking tails
+   :header: "Corner", "iref", "passives only", "constant gain", "constant gain over process only"
+   :widths: 30, 14, 14, 14, 18
+
+   "ff, wcs, 27 C, 1.5 V", "0.95 to 1.12", "0.90 to 1.05", "0.84 to 0.96", "0.84 to 0.96"
+   "ff, wcs, -40 C, 1.58 V", "0.91 to 1.13", "0.87 to 1.06", "0.74 to 0.90", "0.84 to 1.05"
+   "slow", "0.61 to 0.77", "0.54 to 0.68", "0.43 to 0.55", "0.65 to 0.79"
+   "ss, bcs, 27 C, 1.5 V", "0.44 to 0.66", "0.47 to 0.70", "0.51 to 0.77", "0.51 to 0.77"
+   "ss, bcs, 85 C, 1.43 V", "0.38 to 0.66", "0.41 to 0.70", "0.44 to 0.81", "0.41 to 0.74"
+   "fast", "0.65 to 0.83", "0.72 to 0.91", "0.71 to 0.91", "0.63 to 0.82"
+
+No reference holds every crossing. Tracking the passives alone leaves
+ff devices with wcs passives above threshold and lowers slow. A
+constant-gain reference takes ff devices with wcs passives at 27 C below
+threshold, but with its temperature term slow falls to 0.43 to 0.55, and
+without it ff devices with wcs passives at -40 C stay at 1.05. Even that
+reference leaves the low-frequency loop gain at code 15 at 13.3 for ff
+devices with wcs passives against 11.4 at tt, because the followers, the
+CB pair and R1's other loads are outside its formula, and the threshold
+moves from 13.1 to 14.0 between the two. With the ΔVBE tails of
+section 12 this makes three recorded attempts. The top Q code at ff
+devices with wcs passives stays listed on signoff/pending as out of reach
+for the follower-pole scheme with its best figure, 0.95 to 1.12 of
+threshold (kick 1.00 at frequency code 15, iref tails). Every locked
+corner holds it, at 0.61 to 0.86.

@@ -129,7 +129,11 @@ the drift of fc over temperature, the tuning range of each process set at
 the pending list. At the crossings of process, passives, supply and
 temperature that `make crossings` runs, ff devices with wcs passives ring
 at the top Q code, and three other crossings cannot trim every target
-(design failures, section 16). Not built yet: the layout and extraction of pl_input,
+(design failures, section 16). Tails that track the passives, or hold
+each stage's gain, were tried on an exploration copy and do not hold the
+top Q code at every crossing without losing slow, so that case stands on
+the pending list as out of reach for this scheme (design failures,
+section 18). Not built yet: the layout and extraction of pl_input,
 pl_gain and pl_qctl, the SystemVerilog model with its bench and the
 model_fc row, the trim yield on the model, the planted pl_fdac and layout
 faults, and the datasheet. The planted swapped cross-coupling in pl_core
