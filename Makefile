@@ -7,15 +7,28 @@ XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS      := pl_input pl_gain pl_qctl pl_outbuf pl_fdac pl_qdac pl_bias
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-PYTHON     ?= python3
+VENV       := build/venv
+PYTHON     := $(VENV)/bin/python3
+TRIM_RUN   := build/signoff/pesto_loop.sim.trim
+
+# The command benches in signoff/pesto_loop.toml call a bare python3, so the
+# venv's bin goes first on the PATH that signoff hands down to them.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all setup netlist test trim signoff tune-sweep crossings clean
 
 all: netlist
 
 # ------------------------------------------------------------ setup
-setup:
+# pip refuses the distribution's own Python, so the packages go into a venv.
+# The stamp is written last and keeps a second run to a no-op.
+setup: $(VENV)/installed
+
+$(VENV)/installed:
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q --no-cache-dir numpy pytest
+	touch $@
 
 # ------------------------------------------------------------ netlists
 # xschem exits 0 even when it writes nothing, so each netlist is checked
@@ -36,11 +49,14 @@ test: setup netlist
 	$(PYTHON) -m pytest -q tests
 
 # ------------------------------------------------------------ main job
+# signoff sim exits 1 for a missed row as for a failed bench, so the exit
+# status comes from the trim's own logs, which trim/summary.py reads.
 trim: setup netlist
-	signoff sim signoff/pesto_loop.toml trim --corner tt
+	-signoff sim signoff/pesto_loop.toml trim --corner tt --out $(TRIM_RUN)
+	$(PYTHON) trim/summary.py $(TRIM_RUN)/spec
 
 # ------------------------------------------------------------ sign-off
-signoff: netlist
+signoff: setup netlist
 	@for config in $(CONFIGS); do \
 	  log=build/signoff_$$(basename $$config .toml).log; start=$$(date +%s); \
 	  signoff run $$config | tee $$log; \
@@ -51,7 +67,7 @@ signoff: netlist
 # ------------------------------------------------------------ tune curve
 # Records every frequency code's centre frequency at tt in doc/tune_tt.csv
 # and plots it in doc/tune_tt.png.
-tune-sweep: netlist
+tune-sweep: setup netlist
 	signoff sim signoff/pesto_loop.toml tunesweep --corner tt | tee build/tune_sweep.log
 	$(PYTHON) benches/tune_record.py build/signoff/pesto_loop.sim.tunesweep/spec/tunesweep/tt/run.log doc/tune_tt.csv
 	$(PYTHON) -m pip install -q --no-cache-dir matplotlib
@@ -61,7 +77,7 @@ tune-sweep: netlist
 # Runs the short benches, and the nominal trim, at corners that cross
 # process, passives, supply and temperature, and records every printed
 # figure in doc/crossings.csv.
-crossings: netlist
+crossings: setup netlist
 	$(PYTHON) benches/crossings.py doc/crossings.csv
 
 clean:

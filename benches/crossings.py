@@ -18,6 +18,8 @@ CROSSINGS = [
     ("ff_bcs_cold", dict(process="ff", res="bcs", cap="bcs", hbt="bcs", vdd=1.58, temp=-40, vdig=1.32)),
     ("ss_bcs",      dict(process="ss", res="bcs", cap="bcs", hbt="wcs", vdd=1.5,  temp=27,  vdig=1.2)),
     ("ff_wcs",      dict(process="ff", res="wcs", cap="wcs", hbt="bcs", vdd=1.5,  temp=27,  vdig=1.2)),
+    ("ff_wcs_cold", dict(process="ff", res="wcs", cap="wcs", hbt="bcs", vdd=1.58, temp=-40, vdig=1.32)),
+    ("ss_bcs_hot",  dict(process="ss", res="bcs", cap="bcs", hbt="wcs", vdd=1.43, temp=85,  vdig=1.08)),
     ("ff_low_hot",  dict(process="ff", res="bcs", cap="bcs", hbt="bcs", vdd=1.43, temp=85,  vdig=1.08)),
     ("tt_cold",     dict(process="tt", vdd=1.5, temp=-40, vdig=1.2)),
     ("tt_hot",      dict(process="tt", vdd=1.5, temp=85,  vdig=1.2)),
@@ -66,7 +68,7 @@ def figures(output):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run benches at the crossings and record them.")
     parser.add_argument("output", help="CSV file for the figures")
-    parser.add_argument("--benches", default="tune,kick,loopgain,drift,trim")
+    parser.add_argument("--benches", default="tune,kick,loopgain,drift,power,settle,powerup,trim")
     parser.add_argument("--corners", default=",".join(name for name, _ in CROSSINGS))
     parser.add_argument("-j", dest="cores", default="2")
     args = parser.parse_args(argv)

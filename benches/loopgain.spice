@@ -2,6 +2,8 @@
 
 .param fcode = 0
 .param qcode = 0
+.include spice/pl_core_wires.spice
+.include benches/pl_codes.spice
 .include benches/pl_sources.spice
 
 * ------------------------------------------------------------
@@ -26,16 +28,8 @@ rrepn    rep_inn rep_bn 50
 crepp    rep_bp 0 100p
 crepn    rep_bn 0 100p
 
-* wire-load estimates as in pl_core and pesto_loop
-cw_n1p   n1p   0 8f
-cw_n1n   n1n   0 8f
-cw_fbp   fbp   0 6f
-cw_fbn   fbn   0 6f
-cw_n2p   n2p   0 10f
-cw_n2n   n2n   0 10f
-cw_ifp   ifp   0 15f
-cw_ifn   ifn   0 15f
-cw_tail  itail 0 15f
+* pl_core's wire-load estimates
+xwires   n1p n1n fbp fbn n2p n2n ifp ifn itail 0 pl_core_wires
 
 * test drive
 vdrivep  drivep vfb dc 0 ac 0.5

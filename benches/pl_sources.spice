@@ -1,39 +1,22 @@
 * ------------------------------------------------------------
-* pl_sources.spice: supply, reference, trim pins, RF ports
+* pl_sources.spice: supply, reference, trim pin and RF port network
 * ------------------------------------------------------------
-* Expects .param fcode and qcode before the include. Pin levels
-* are parameters so that a bench can alterparam them.
-
-* code bits
-.param bf4 = {floor(fcode/16) - 2*floor(fcode/32)}
-.param bf3 = {floor(fcode/8)  - 2*floor(fcode/16)}
-.param bf2 = {floor(fcode/4)  - 2*floor(fcode/8)}
-.param bf1 = {floor(fcode/2)  - 2*floor(fcode/4)}
-.param bf0 = {fcode           - 2*floor(fcode/2)}
-.param bq3 = {floor(qcode/8)  - 2*floor(qcode/16)}
-.param bq2 = {floor(qcode/4)  - 2*floor(qcode/8)}
-.param bq1 = {floor(qcode/2)  - 2*floor(qcode/4)}
-.param bq0 = {qcode           - 2*floor(qcode/2)}
+* Shared by the benches and the trim. The including deck drives the pin
+* nodes (tf4 to tq0) and the source nodes (srcp, srcn).
 
 * supply and reference
+* With supply_ramp = 1 vcc rises from 0 V between 1 and 101 ns in a
+* transient and holds vdd in an operating point.
+.param supply_ramp = 0
+.if (supply_ramp)
+vcc    vcc    0      dc {vdd} pwl(0 0 1n 0 101n {vdd})
+.else
 vcc    vcc    0      {vdd}
+.endif
 iref   0      iref   100u
 riref  iref   0      1meg
 
 * trim pins through 1 kohm
-* The pins hold their code from the operating point on, as on the tester,
-* because a Q code change takes about 150 ns to settle. With stepped = 1
-* they rise from 0 at 100 ps with 50 ps edges instead.
-.param stepped = 0
-vtf4   tf4    0      dc {vdig*bf4} pulse({vdig*bf4*(1-stepped)} {vdig*bf4} 100p 50p 50p 1 2)
-vtf3   tf3    0      dc {vdig*bf3} pulse({vdig*bf3*(1-stepped)} {vdig*bf3} 100p 50p 50p 1 2)
-vtf2   tf2    0      dc {vdig*bf2} pulse({vdig*bf2*(1-stepped)} {vdig*bf2} 100p 50p 50p 1 2)
-vtf1   tf1    0      dc {vdig*bf1} pulse({vdig*bf1*(1-stepped)} {vdig*bf1} 100p 50p 50p 1 2)
-vtf0   tf0    0      dc {vdig*bf0} pulse({vdig*bf0*(1-stepped)} {vdig*bf0} 100p 50p 50p 1 2)
-vtq3   tq3    0      dc {vdig*bq3} pulse({vdig*bq3*(1-stepped)} {vdig*bq3} 100p 50p 50p 1 2)
-vtq2   tq2    0      dc {vdig*bq2} pulse({vdig*bq2*(1-stepped)} {vdig*bq2} 100p 50p 50p 1 2)
-vtq1   tq1    0      dc {vdig*bq1} pulse({vdig*bq1*(1-stepped)} {vdig*bq1} 100p 50p 50p 1 2)
-vtq0   tq0    0      dc {vdig*bq0} pulse({vdig*bq0*(1-stepped)} {vdig*bq0} 100p 50p 50p 1 2)
 rtf4   tf4    trim_f4 1k
 rtf3   tf3    trim_f3 1k
 rtf2   tf2    trim_f2 1k
@@ -45,15 +28,19 @@ rtq1   tq1    trim_q1 1k
 rtq0   tq0    trim_q0 1k
 
 * 50 ohm source a side, AC-coupled
+* The trim reads S11 across the DUT and its DC block, so the blocks must
+* stay on the source side, between srcp and sbp.
 rsp    rf_inp sbp    50
 rsn    rf_inn sbn    50
 csp    sbp    srcp   100p
 csn    sbn    srcn   100p
 
-* 50 ohm load a side, AC-coupled, with a source for reverse runs
+* 50 ohm load a side, AC-coupled
+* The loads are noiseless because the receiver's noise is not the filter's.
+* vlp and vln drive the outputs in reverse runs.
 clp    rf_outp lbp   100p
 cln    rf_outn lbn   100p
-rlp    lbp    loadp  50
-rln    lbn    loadn  50
+rlp    lbp    loadp  50 noisy=0
+rln    lbn    loadn  50 noisy=0
 vlp    loadp  0      dc 0 ac 0
 vln    loadn  0      dc 0 ac 0

@@ -124,9 +124,9 @@ which gate nothing. Table 3 lists each cover and whether it exists in the first 
    "tune at -40 C and 85 C on each process set", "tt, slow, fast", "exists"
    "planted pl_fdac fault and planted layout fault", "tt, slow, fast", "still to come"
    "drift, fc at -40 C and 85 C against 27 C, and fc against supply", "tt, slow, fast", "exists"
-   "power-up, vcc ramp with iref present, the macro starts and the loop stays quiet", "slow, fast", "still to come (the ΔVBE bias and its start-up bench were withdrawn, design failures, section 12)"
+   "powerup, vcc ramp from 0 V with iref present, settling of supply current and Q gate, then a kick at the top codes", "slow, fast", "exists"
    "trim's own kick at the final codes", "tt, slow, fast", "exists"
-   "make crossings, benches at the crossings of process, passives, supply and temperature", "seven crossings", "exists, not part of CI"
+   "make crossings, benches at the crossings of process, passives, supply and temperature", "nine crossings", "exists, not part of CI"
 
 The rows that the specification judges on the extracted layout are measured on the schematic only
 until the three drawn cells are extracted.

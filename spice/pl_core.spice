@@ -14,15 +14,6 @@ xgain  vcc vss n1p n1n n2p n2n ifp ifn fbp fbn vbn pl_gain
 xqctl  vq n2p n2n vcc pl_qctl
 
 * wire-load estimates
-* Plain capacitors stand for routing until the cells are drawn and extracted.
-cw_n1p  n1p  vss 8f
-cw_n1n  n1n  vss 8f
-cw_fbp  fbp  vss 6f
-cw_fbn  fbn  vss 6f
-cw_n2p  n2p  vss 10f
-cw_n2n  n2n  vss 10f
-cw_ifp  ifp  vss 15f
-cw_ifn  ifn  vss 15f
-cw_tail itail vss 15f
+xwires n1p n1n fbp fbn n2p n2n ifp ifn itail vss pl_core_wires
 
 .ends pl_core

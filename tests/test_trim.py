@@ -179,6 +179,59 @@ def test_missing_top_netlist_fails(tmp_path):
     assert result.returncode != 0 and "no netlist" in result.stderr
 
 
+# ---------------------------------------------------------------- fixture
+
+ATTENUATOR_INCLUDES = [CASES / "synthetic_header.spice", CASES / "synthetic_cells.spice",
+                       CASES / "series_attenuator.spice"]
+
+
+def attenuator_ports(freq):
+    """S21 and S11 of the series attenuator between 50 ohm ports, DC blocks included."""
+    load = 100.0 + 2 / (2j * math.pi * freq * BLOCK_FARADS)
+    return 100.0 / (load + 50.0), (load - 50.0) / (load + 50.0)
+
+
+@pytest.mark.parametrize("kind, drives", [
+    ("ac", {"vinp", "vinn", "vdrivep", "vdriven"}),
+    ("tran", {"vinp", "vinn", "bdrivep", "bdriven", "venv", "vtone1", "vtone2", "vkick"}),
+    ("noise", {"vin", "esrcp", "esrcn"}),
+])
+def test_decks_take_the_shared_fixture_and_their_own_drives(tmp_path, kind, drives):
+    includes = [tmp_path / "first.spice", tmp_path / "second.spice"]
+    text = trim.write_deck(tmp_path, kind, includes).read_text()
+    listed = re.findall(r"^\.include (\S+)$", text, re.MULTILINE)
+    assert listed == [str(path) for path in [*includes, *trim.FIXTURE]]
+    names = {line.split()[0] for line in text.splitlines()[1:]
+             if line.strip() and not line.startswith(("*", ".", "+"))}
+    assert names == drives | set(trim.F_SOURCES) | set(trim.Q_SOURCES)
+
+
+def test_missing_fixture_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(trim, "FIXTURE", (trim.FIXTURE[0], tmp_path / "absent.spice"))
+    with pytest.raises(trim.BenchError, match="absent.spice"):
+        trim.write_deck(tmp_path, "ac", [])
+
+
+def test_ac_deck_reads_a_known_attenuator(run_folder):
+    log = []
+    with trim.LoopBench("ac", run_folder, ATTENUATOR_INCLUDES, 1.2, log) as bench:
+        sweep = bench.ac(16, 8, 6e9, 9e9, 4)
+    s21, s11 = attenuator_ports(sweep.freq)
+    assert sweep.freq == pytest.approx([6e9, 7e9, 8e9, 9e9])
+    assert sweep.s21 == pytest.approx(s21, rel=1e-4)
+    assert sweep.s11 == pytest.approx(s11, rel=1e-4)
+    assert not log
+
+
+def test_noise_deck_has_noiseless_loads(run_folder):
+    s21_db = 20 * math.log10(abs(attenuator_ports(7.5e9)[0]))
+    results = {"7g5": {"fcode": 16, "qcode": 8, "fc": 7.5e9, "s21_db": s21_db}}
+    figures = trim.noise_figures(run_folder, ATTENUATOR_INCLUDES, 1.2, 27.0, results, [])
+
+    # the attenuator adds as much noise as the source at 27 C, and noisy loads would read 7.91 dB
+    assert figures["7g5"] == pytest.approx(10 * math.log10(1 + 300.15 / 290), abs=0.01)
+
+
 # ---------------------------------------------------------------- kick
 
 RING_FC = 1 / (2 * math.pi * math.sqrt(1e-9 * 0.45e-12))

@@ -14,6 +14,7 @@ from time import monotonic
 import numpy as np
 
 HERE              = Path(__file__).resolve().parent
+ROOT              = HERE.parent
 sys.path.insert(0, str(HERE))
 
 import measure                                        # noqa: E402
@@ -27,10 +28,14 @@ S11_BAND          = (6.5e9, 8.5e9)
 SOURCE_OHMS       = 100.0
 F_SOURCES         = ("vtf4", "vtf3", "vtf2", "vtf1", "vtf0")
 Q_SOURCES         = ("vtq3", "vtq2", "vtq1", "vtq0")
-AC_VECTORS        = ("v(out_p)", "v(out_n)", "v(in_p)", "v(in_n)")
+AC_VECTORS        = ("v(lbp)", "v(lbn)", "v(rf_inp)", "v(rf_inn)", "v(srcp)", "v(srcn)",
+                     "v(sbp)", "v(sbn)")
 FINAL_SPAN        = 0.5
 FINAL_POINTS      = 501
 NOISE_GAIN_SLACK  = 0.5
+
+# network and DUT instance shared with the benches
+FIXTURE           = (ROOT / "benches" / "pl_sources.spice", ROOT / "benches" / "pl_dut.spice")
 
 # transient timing
 BIAS_SETTLE       = 2e-9
@@ -89,9 +94,12 @@ def environment():
 
 def write_deck(folder, kind, includes):
     """Fixture deck for kind 'ac', 'tran' or 'noise'."""
+    for path in FIXTURE:
+        if not path.is_file():
+            raise BenchError(f"no fixture netlist at {path}")
     template = Template((HERE / "fixture.spice").read_text())
     text = template.substitute(
-        includes="\n".join(f".include {path}" for path in includes),
+        includes="\n".join(f".include {path}" for path in [*includes, *FIXTURE]),
         rf="" if kind in ("ac", "tran") else "*",
         small="" if kind == "ac" else "*",
         tran="" if kind == "tran" else "*",
@@ -145,12 +153,16 @@ class LoopBench(Closing):
         path = self.simulator.run(code_alters(fcode, qcode, self.vdig),
                                   f"ac lin {points} {start:.9g} {stop:.9g}", AC_VECTORS, "ac.txt")
         data = measure.read_wrdata(path)
+
+        # S11 counts the DC blocks with the DUT, so each port voltage is the
+        # pin voltage plus that across the block.
+        ports = [measure.column(data, f"v(rf_in{side})") + measure.column(data, f"v(src{side})")
+                 - measure.column(data, f"v(sb{side})") for side in "pn"]
         return search.Sweep(
             np.real(measure.column(data, "frequency")),
-            measure.differential_s21(measure.column(data, "v(out_p)"),
-                                     measure.column(data, "v(out_n)")),
-            measure.differential_s11(measure.column(data, "v(in_p)"),
-                                     measure.column(data, "v(in_n)")))
+            measure.differential_s21(measure.column(data, "v(lbp)"),
+                                     measure.column(data, "v(lbn)")),
+            measure.differential_s11(*ports))
 
     def transient(self, fcode, qcode, stop, step, envelope=None, tones=(), kick=None):
         """One transient with a PWL envelope on up to two tones (frequency, amplitude)
@@ -166,10 +178,10 @@ class LoopBench(Closing):
             state.append(vector_alter(name, "sin", (0.0, amplitude, freq)))
         state.append(vector_alter("vkick", "pwl", np.ravel(kick)))
         path = self.simulator.run(state, f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
-                                  ("v(out_p)", "v(out_n)"), "tran.txt")
+                                  ("v(lbp)", "v(lbn)"), "tran.txt")
         data = measure.read_wrdata(path)
         time = np.real(measure.column(data, "time"))
-        differential = np.real(measure.column(data, "v(out_p)") - measure.column(data, "v(out_n)"))
+        differential = np.real(measure.column(data, "v(lbp)") - measure.column(data, "v(lbn)"))
         return time, differential
 
 
@@ -199,7 +211,7 @@ def noise_figures(folder, includes, vdig, temp_c, results, log):
         for key, result in results.items():
             fcode, qcode, fc = result["fcode"], result["qcode"], result["fc"]
             path = noise.run(code_alters(fcode, qcode, vdig),
-                             f"noise v(out_p,out_n) vin lin 1 {fc:.9g} {fc:.9g}",
+                             f"noise v(lbp,lbn) vin lin 1 {fc:.9g} {fc:.9g}",
                              ("onoise_spectrum", "inoise_spectrum"), "noise.txt")
             data = measure.read_wrdata(path)
             frequency = np.real(measure.column(data, "frequency"))
@@ -318,8 +330,8 @@ def run(mode, dut_files, report):
     if dut_files:
         top = [Path(path).resolve() for path in dut_files]
     else:
-        top = [root / "spice" / "pl_core.spice", root / "spice" / "pesto_loop.spice",
-               root / "benches" / "pl_guess.spice"]
+        top = [root / "spice" / "pl_core.spice", root / "spice" / "pl_core_wires.spice",
+               root / "spice" / "pesto_loop.spice", root / "benches" / "pl_guess.spice"]
     for path in top:
         if not path.is_file():
             raise BenchError(f"no netlist at {path}")
@@ -400,8 +412,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Trim pesto_loop and print its trimmed figures.")
     parser.add_argument("mode", choices=("trim", "p1db", "iip3"))
     parser.add_argument("--dut", action="append", metavar="FILE",
-                        help="netlist to include in place of spice/pl_core.spice and "
-                             "spice/pesto_loop.spice (repeatable)")
+                        help="netlist to include in place of spice/pl_core.spice, "
+                             "spice/pl_core_wires.spice, spice/pesto_loop.spice and "
+                             "benches/pl_guess.spice (repeatable)")
     args = parser.parse_args(argv)
 
     report = []

@@ -145,24 +145,35 @@ waits at least that long before it measures.
 ## Use
 
 The project needs the `signoff` command, the sign-off tool of this
-design flow, besides ngspice, xschem, GNU make and Python 3 with NumPy and
-pytest. Only a run whose last line is `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that every failure is on the pending list in
-`signoff/pending`.
+design flow, besides ngspice, xschem, GNU make and Python 3 with its venv
+module. `make setup` installs NumPy and pytest into a virtual environment
+in `build/venv`, because pip refuses a Python that the distribution
+manages. The Makefile puts `build/venv/bin` first on PATH, so the
+`python3` of the trim benches is the environment's own. Only a run whose last line is `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that every failure is on the pending list
+in `signoff/pending`.
 
-The two commands below set up a fresh machine and run the main job (a
-production trim at the typical corner, with its mismatch samples) and the
-unit tests.
+The two commands below set up a fresh machine (each depends on `make
+setup`), run the main job and run the unit tests.
 
 ```
 make trim
 make test
 ```
 
+`make trim` is the production trim at the typical corner, the nominal part
+and its 10 mismatch samples. After signoff's rows it prints the nominal
+part's frequency and Q codes with the centre frequency, S21 and -3 dB
+bandwidth at each target. It exits 0 when every trim ran, even where a row
+missed its limit, which signoff prints above and keeps in
+`build/signoff/pesto_loop.sim.trim/spec/table.md`. It fails when a
+simulation failed, when a trim log is missing, or when a log lacks a
+target's line.
+
 `make signoff` runs the whole sign-off on every configuration in
 `signoff/`, and `make tune-sweep` records the centre frequency of every
 frequency code at tt in `doc/tune_tt.csv`. `make crossings` runs the
-short benches and the nominal trim at seven corners that cross process,
+short benches, the power-up run and the nominal trim at nine corners that cross process,
 passives, supply and temperature, which the locked corners do not, and
 records every printed figure in `doc/crossings.csv`.
 
@@ -171,7 +182,7 @@ records every printed figure in `doc/crossings.csv`.
 | Folder    | Contents                                                      |
 |-----------|---------------------------------------------------------------|
 | xschem/   | leaf schematics                                               |
-| spice/    | pl_core and the pesto_loop top level                          |
+| spice/    | pl_core, its wire-load estimates and the pesto_loop top level |
 | benches/  | ngspice decks, the fixture and the crossing runs              |
 | trim/     | production trim script and its measurements                   |
 | signoff/  | sign-off configuration, locked limits and the pending list    |
