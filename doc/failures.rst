@@ -308,9 +308,10 @@ The margins that the revised plan aims at (P1dB at -35 dBm and NF at
 ============
 
 The locked corners pair slow devices with cold and fast devices with hot.
-`make crossings` runs the tune, kick, loopgain and drift benches and the
-nominal trim at seven corners that cross them, and records every figure
-in doc/crossings.csv (run on commit f2b1908). Table 6 holds the
+`make crossings` runs the tune, kick, loopgain, drift, power, settle and
+powerup benches and the nominal trim at nine corners that cross them,
+and records every figure in doc/crossings.csv (run on commit 4a6e126, with
+the same circuit as the sign-off run of f2b1908). Table 6 holds the
 acceptance figures of the revised plan at tt, from the sign-off run, and
 at the four crossings that it names.
 
@@ -336,6 +337,21 @@ target, with an NF of 12.15 dB at ff, 85 C, 1.43 V and 12.67 dB at tt and
 85 C, above the 12 dB that the locked corners meet. The own rows
 tune_low_temps, tune_high_temps, fc_drift and loop_margin_reach print the
 locked corners' share of these misses in every sign-off.
+
+Two more crossings pair each device corner with the temperature that the
+locked corners do not give it. With ff devices and wcs passives at -40 C
+and 1.58 V code 0 sits at 6.69 GHz, and the 6.5 GHz trim ends 2.43% high
+with S21 of 16.6 dB. With ss devices and bcs passives at 85 C and 1.43 V
+code 31 reaches 8.10 GHz, and the 8.5 GHz trim reaches only 12.44 dB of
+S21 at an NF of 13.1 dB. Supply power stays between 26.0 and 33.6 mW over
+the nine crossings. After a code change the supply current and the Q
+gate settle within 240 ns (settle bench). After a 100 ns vcc ramp from
+0 V the macro settles within 57 to 235 ns, the longest at ss devices with
+bcs passives at 85 C, where the Q gate at code 15 is the slow node. The
+kick after the power-up run decays at every crossing except ff devices
+with wcs passives at 27 C and at -40 C, where the top codes ring as in
+section 18, and where at -40 C the ringing loop keeps the supply current
+from settling within 1% for 319 ns.
 
 17 S21 over the mismatch seeds
 ==============================

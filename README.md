@@ -140,7 +140,11 @@ faults, and the datasheet. The planted swapped cross-coupling in pl_core
 is caught by the passband row.
 
 A code change settles within about 130 ns (settle bench), so a tester
-waits at least that long before it measures.
+waits at least that long before it measures. After a 100 ns vcc ramp from
+0 V with iref present the macro settles within about 60 ns at slow and
+fast, and a kick at the top codes then decays (powerup bench, own gating
+rows powerup and powerup_ring). pesto_loop has no self-biased block, so
+no other start-up is shown.
 
 ## Use
 
