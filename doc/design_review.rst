@@ -92,8 +92,9 @@ named.
 4 Coverage
 ==========
 
-The measured figures in Tables 1, 2a and 3 are from the sign-off run that the README records (a
-clean clone of commit f2b1908 on 2026-12-20), and the crossing figures from make crossings. Table 2
+The measured figures in Tables 1, 2a and 3 are from the sign-off runs of clean clones of commits
+f2b1908 and 950014a on 2026-12-20, which give the same figures on the same circuit (the README
+records the second), and the crossing figures from make crossings. Table 2
 keeps the first circuit's figures. Every cover that
 exists now runs on the schematic, in the sign-off configuration of kind models,
 at tt, slow and fast unless Table 3 says otherwise. The loop-gain bench breaks the loop at the

@@ -44,14 +44,16 @@ the DAC switches directly.
 ## Results
 
 The table below is copied from `spec/table.md` of the sign-off run made by
-`.ci/run` on a clean clone of commit f2b1908 on 2026-12-20
-(`signoff run signoff/pesto_loop.toml`, kind models, 686 s on 8 cores;
-the whole of `.ci/run` took 11 min 47 s and 83 CPU-minutes). Every figure
-is from the schematic with estimated wire loads, at the corners tt, slow
-and fast, and the trimmed rows from 10 fixed mismatch seeds a corner. The
-rows after the power, kick, Rollett and model rows are stretch rows, the
-specification's and the project's own, which gate nothing. The run ended
-`SIGNOFF OPEN`, with the misses on the pending list.
+`.ci/run` on a clean clone of commit 950014a on 2026-12-20
+(`signoff run signoff/pesto_loop.toml`, kind models, 574 s on 8 cores;
+the whole of `.ci/run` took 9 min 59 s and 51 CPU-minutes, user plus
+system time from `/usr/bin/time`). Every figure is from the schematic with
+estimated wire loads, at the corners tt, slow and fast, and the trimmed
+rows from 10 fixed mismatch seeds a corner. The rows after the power,
+kick, Rollett and model rows are stretch rows, the specification's and
+the project's own, which gate nothing, except the project's own power-up
+rows at the end, which gate. The run ended `SIGNOFF OPEN`, with the
+misses on the pending list.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -65,7 +67,7 @@ specification's and the project's own, which gate nothing. The run ended
 | S21 at the trimmed centre, 7.5 GHz target | at least 13, at most 17 | 16.288 | dB | fast sample 10 | 14.449 | 16.288 | met on the schematic |
 | S21 at the trimmed centre, 8.5 GHz target | at least 13, at most 17 | 13.558 | dB | slow sample 5 | 13.558 | 15.623 | met on the schematic |
 | -3 dB bandwidth at the trimmed 7.5 GHz codes | at least 0.6, at most 1.5 | 1.3458 | GHz | tt | 1.2355 | 1.3458 | met on the schematic |
-| worst S11 from 6.5 to 8.5 GHz at each of the three trimmed code pairs | at most -9 | -19.316 | dB | fast | -21.026 | -19.316 | met on the schematic |
+| worst S11 from 6.5 to 8.5 GHz at each of the three trimmed code pairs | at most -9 | -19.317 | dB | fast | -21.026 | -19.317 | met on the schematic |
 | noise figure from .noise at the trimmed centre, worst of the three targets | at most 12 | 11.98 | dB | fast | 10.774 | 11.98 | met on the schematic |
 | input 1-dB compression at the trimmed codes, worst of the three targets | at least -36 | -35.789 | dBm | slow | -35.789 | -35.258 | met on the schematic |
 | supply power at the top frequency code, from a transient | at most 45 | 29.387 | mW | tt | 29.387 | 29.387 | met on the schematic |
@@ -101,7 +103,9 @@ specification's and the project's own, which gate nothing. The run ended
 | centre frequency at code 31 of each process set at -40 C and 85 C | at least 8.67 | 6.8473 | GHz | slow temp=85 | 6.8473 | 13.747 | missed on the schematic (stretch) |
 | largest move of fc at -40 C and 85 C from its value at 27 C, frequency codes 0, 16, 31, Q code 8 | at most 2 | 20.458 | % | fast | 16.646 | 20.458 | missed on the schematic (stretch) |
 | move of fc from 1.43 V to 1.58 V at 27 C, frequency code 16, Q code 8 | no limit | 4.8325 | % | tt | 4.7244 | 4.8325 | measured on the schematic (stretch) |
-| ring after the trim's own kick at its final codes, worst of the three targets | at most 0.5 | 0.0068944 |  | fast | 0.0026388 | 0.0068944 | met on the schematic (stretch) |
+| ring after the trim's own kick at its final codes, worst of the three targets | at most 0.5 | 0.0068945 |  | fast | 0.002639 | 0.0068945 | met on the schematic (stretch) |
+| time after a 100 ns vcc ramp for supply current and Q gate to settle, frequency and Q codes 15 | at most 300 | 60.323 | ns | slow | 54.257 | 60.323 | met on the schematic |
+| ring 15 to 20 ns after a kick at the end of the power-up run over that 1 to 6 ns after | at most 0.5 | 0.0023553 |  | slow | 0.0016857 | 0.0023553 | met on the schematic |
 
 Three margins are thin: P1dB is -35.79 dBm at slow against -36 dBm, the
 NF is 11.98 dB at fast against 12 dB, and S21 at 8.5 GHz falls to
