@@ -50,8 +50,10 @@ test: setup netlist
 
 # ------------------------------------------------------------ main job
 # signoff sim exits 1 for a missed row as for a failed bench, so the exit
-# status comes from the trim's own logs, which trim/summary.py reads.
+# status comes from the trim's own logs, which trim/summary.py reads. The
+# old run folder goes first, so that no earlier log can stand in.
 trim: setup netlist
+	rm -rf $(TRIM_RUN)
 	-signoff sim signoff/pesto_loop.toml trim --corner tt --out $(TRIM_RUN)
 	$(PYTHON) trim/summary.py $(TRIM_RUN)/spec
 

@@ -3,6 +3,9 @@
 .param fcode = 15
 .param qcode = 15
 .include benches/pl_fixture.spice
+
+* ramped supply
+* Set after the include, because ngspice keeps the last .param of a name.
 .param supply_ramp = 1
 
 * 40 mV, 40 ps differential kick once the bias has settled

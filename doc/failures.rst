@@ -461,3 +461,23 @@ devices with wcs passives stays listed on signoff/pending as out of reach
 for the follower-pole scheme with its best figure, 0.95 to 1.12 of
 threshold (kick 1.00 at frequency code 15, iref tails). Every locked
 corner holds it, at 0.61 to 0.86.
+
+19 Power-up bench
+=================
+
+The first power-up bench read every crossing as quiet, ff devices with
+wcs passives included, where the kick bench rings. Its kick came half-way
+up the supply ramp, before the loop was biased, and gear integration with
+20 ps steps damped the ring that remained. The kick now comes after the
+bias has settled, and the transient uses trapezoidal steps of at most
+5 ps, so that ff devices with wcs passives ring at 1.00 there as in the
+kick bench. Its first window closed 199 ns after the ramp, shorter than
+the 300 ns of its own row, and at ss devices with bcs passives at 85 C
+the Q gate had not settled by then (it settles at 235 ns). The kick is now
+at 420 ns, so the window covers the row.
+
+The ramp first sat in the shared fixture as a piecewise-linear supply for
+every bench. Its breakpoints moved the trim's kick reading of a growing
+test ring by 3%, so the ramped source is now chosen only where a bench
+asks for it.
+
