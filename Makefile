@@ -10,14 +10,19 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV       := build/venv
 PYTHON     := $(VENV)/bin/python3
 TRIM_RUN   := build/signoff/pesto_loop.sim.trim
+DRAWN      := pl_qctl pl_input pl_gain
+GDS        := $(DRAWN:%=build/gds/%.gds)
+EXTRACTED  := $(DRAWN:%=build/extracted/%.merged.spice)
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 # The command benches in signoff/pesto_loop.toml call a bare python3, so the
 # venv's bin goes first on the PATH that signoff hands down to them.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup netlist test trim signoff tune-sweep crossings clean
+.PHONY: all setup netlist layout extract layout-plots test trim signoff tune-sweep crossings clean
 
-all: netlist
+all: netlist extract
 
 # ------------------------------------------------------------ setup
 # pip refuses the distribution's own Python, so the packages go into a venv.
@@ -44,6 +49,43 @@ build/xschem/%.spice: xschem/%.sch
 	  -o build/xschem $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || (echo "netlist of $* has no subckt" && rm -f $@ && exit 1)
 
+# ------------------------------------------------------------ layout
+# KLayout draws the kit's devices of each cell, one PCell at a time, and
+# the cell's Magic script places and wires them. The PCell library writes
+# scratch copies of its code under TMPDIR, so each cell gets its own. Magic
+# exits 0 after a Tcl error, so the GDS is removed first and must be there
+# again.
+layout: $(GDS)
+
+.PRECIOUS: build/layout/%/devices.tcl
+
+build/layout/%/devices.tcl: layout/%.devices layout/devices.py
+	@mkdir -p build/layout/$*
+	TMPDIR=build/layout/$* klayout -zz -rd cell=$* -rd out=build/layout/$* -r layout/devices.py > build/layout/$*/devices.log 2>&1 \
+	  || (cat build/layout/$*/devices.log && exit 1)
+
+build/gds/%.gds: layout/%.tcl layout/draw.tcl build/layout/%/devices.tcl
+	@mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*/magic.log 2>&1
+	@test -s $@ || (cat build/layout/$*/magic.log && echo "magic wrote no $@" && exit 1)
+
+# The signed-off netlist of a drawn cell is Magic's extraction with the MOS
+# fingers of one device merged by multiplier, which simulates alike in about
+# two thirds of the time.
+extract: $(EXTRACTED)
+
+build/extracted/%.merged.spice: build/gds/%.gds build/xschem/%.spice signoff/%.toml layout/merge_fingers.py
+	rm -f build/extracted/$*.spice
+	signoff extract signoff/$*.toml $* -D own_netlist=
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
+
+# Plots of the drawn cells for the datasheet, committed with this target.
+layout-plots: layout
+	for cell in $(DRAWN); do \
+	  klayout -zz -rd gds=build/gds/$$cell.gds -rd png=doc/$${cell}_layout.png -r layout/plot.py || exit 1; \
+	done
+
 # ------------------------------------------------------------ tests
 test: setup netlist
 	$(PYTHON) -m pytest -q tests
@@ -52,13 +94,13 @@ test: setup netlist
 # signoff sim exits 1 for a missed row as for a failed bench, so the exit
 # status comes from the trim's own logs, which trim/summary.py reads. The
 # old run folder goes first, so that no earlier log can stand in.
-trim: setup netlist
+trim: setup netlist extract
 	rm -rf $(TRIM_RUN)
 	-signoff sim signoff/pesto_loop.toml trim --corner tt --out $(TRIM_RUN)
 	$(PYTHON) trim/summary.py $(TRIM_RUN)/spec
 
 # ------------------------------------------------------------ sign-off
-signoff: setup netlist
+signoff: setup netlist extract
 	@for config in $(CONFIGS); do \
 	  log=build/signoff_$$(basename $$config .toml).log; start=$$(date +%s); \
 	  signoff run $$config | tee $$log; \
@@ -69,7 +111,7 @@ signoff: setup netlist
 # ------------------------------------------------------------ tune curve
 # Records every frequency code's centre frequency at tt in doc/tune_tt.csv
 # and plots it in doc/tune_tt.png.
-tune-sweep: setup netlist
+tune-sweep: setup netlist extract
 	signoff sim signoff/pesto_loop.toml tunesweep --corner tt | tee build/tune_sweep.log
 	$(PYTHON) benches/tune_record.py build/signoff/pesto_loop.sim.tunesweep/spec/tunesweep/tt/run.log doc/tune_tt.csv
 	$(PYTHON) -m pip install -q --no-cache-dir matplotlib
@@ -79,7 +121,7 @@ tune-sweep: setup netlist
 # Runs the short benches, and the nominal trim, at corners that cross
 # process, passives, supply and temperature, and records every printed
 # figure in doc/crossings.csv.
-crossings: setup netlist
+crossings: setup netlist extract
 	$(PYTHON) benches/crossings.py doc/crossings.csv
 
 clean:

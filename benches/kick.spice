@@ -18,7 +18,7 @@ set ratios = ""
 foreach code 0 15 31
   alterparam fcode = $code
   reset
-  tran 2p 30n 9n
+  tran 5p 30n 9n
   let out = v(lbp)-v(lbn)
   meas tran early pp out from=11n to=16n
   meas tran late  pp out from=25n to=30n

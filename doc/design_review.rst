@@ -119,15 +119,16 @@ which gate nothing. Table 3 lists each cover and whether it exists in the first 
    "recorded CI time per configuration", "no corner", "exists"
    "planted swapped cross-coupling in pl_core, caught by passband", "tt", "exists"
    "model bench and the SystemVerilog model", "tt, slow, fast", "still to come"
-   "layout and extraction of pl_input, pl_gain and pl_qctl", "tt, slow, fast", "still to come"
+   "layout of pl_input, pl_gain and pl_qctl, each with DRC, LVS, extraction and one row of its own, and every bench on the extracted core", "tt, slow, fast", "exists"
    "trim over 10 fixed mismatch seeds a corner", "tt, slow, fast", "exists"
    "settle, trim pins stepped with real edges", "tt, slow, fast", "exists"
    "tune at -40 C and 85 C on each process set", "tt, slow, fast", "exists"
-   "planted pl_fdac fault and planted layout fault", "tt, slow, fast", "still to come"
+   "planted pl_fdac fault", "tt, slow, fast", "still to come"
+   "planted feedback unit on the wrong side of the pl_input layout, caught by LVS", "no corner", "exists"
    "drift, fc at -40 C and 85 C against 27 C, and fc against supply", "tt, slow, fast", "exists"
    "powerup, vcc ramp from 0 V with iref present, settling of supply current and Q gate, then a kick at the top codes", "slow, fast", "exists"
    "trim's own kick at the final codes", "tt, slow, fast", "exists"
    "make crossings, benches at the crossings of process, passives, supply and temperature", "nine crossings", "exists, not part of CI"
 
-The rows that the specification judges on the extracted layout are measured on the schematic only
-until the three drawn cells are extracted.
+pl_input, pl_gain and pl_qctl are simulated from their extracted netlists in every bench, and the
+other blocks from their schematics.

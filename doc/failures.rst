@@ -481,3 +481,72 @@ every bench. Its breakpoints moved the trim's kick reading of a growing
 test ring by 3%, so the ramped source is now chosen only where a bench
 asks for it.
 
+
+20 Extraction of the drawn core
+===============================
+
+The first extraction of pl_input, pl_gain and pl_qctl moved the centre
+frequency at Q code 8 down by 13.6% against the schematic at tt (tune
+bench, 9.59 to 8.28 GHz at frequency code 31 and 5.41 to 4.66 GHz at
+code 0, the schematic without the n1 and fb estimates), and frequency code 31 at slow fell to 7.82 GHz, below the
+8.67 GHz of the tune row. The wiring caused it. The same extracted
+netlists with their wiring capacitors removed gave 9.92 GHz, 3.5% above
+the schematic, because the kit's MOS model simulates an extracted device
+finger by finger with pre_layout=0 and so with less overlap capacitance.
+The drawn wiring adds about 56 fF to n1 (the collector buses of the 16
+common-base units and the bases of the gain pair, with the n1p to n1n
+coupling counted twice), about 105 fF to n2 (most of it the coupling
+between the 81 source and drain strips of the Q device), and about
+35 fF to n3 and fb together, where the estimates had 8, 10, 15 and 6 fF.
+A 40 fF step on each node of the schematic moved code 31 by -6.3% on n1,
+-3.9% on fb, -2.6% on n3 and -1.7% on n2, so n1 carries most of it.
+
+The fix takes the drawn wiring out of the tank capacitors: CN1 from 9.9
+to 8.2 um a side, CN2 from 21.2 to 19.6 um and C3 from 10.05 to 8.95 um.
+On the extracted core the tune bench then gives 8.96 GHz at code 31 at
+slow (the schematic had 8.81 GHz), and the trim at tt meets every
+trimmed row with its 10 seeds. The estimates for n1 and fb are removed
+from the wire-load subcircuit. Those for n2, the follower outputs and
+the feedback tail stay, as the links to pl_outbuf and pl_fdac, which are
+not drawn.
+
+The kit's rppd PCell draws no body shorter than 0.5 um, which the DRC
+deck also asks for (Rppd.e), so the 0.45 um degeneration resistor of
+pl_gain could not be drawn, and LVS failed. It is now 5.35 um wide and
+0.5 um long, 37.38 against 37.37 ohm at tt, and the schematic follows.
+
+The first device script lost the inner cell of the kit's npn13G2 when it
+copied it, which left only the ring and pSD, and a PCell name that the
+kit does not know ended the script with exit status 0. The copy is now
+flattened, and every failure of the script exits 1.
+
+On the extracted core the sign-off of the whole filter first took 1254 s
+and 116 CPU-minutes, against 574 s on the schematic. Magic extracts each
+MOS finger as its own device, so the Q device became 80 PSP instances,
+the gain tail 60 and the input sinks 16, and every operating point of
+the trim's 78 AC runs a part paid for them. The netlist that is signed
+off is now Magic's with the fingers of one device merged by multiplier
+(make extract). The kit's mismatch model scales with the multiplier, and
+the nominal trim at tt gives the same NF, S11 and bandwidth to four
+digits, in 6.7 instead of 10.4 CPU-minutes. The kick bench ran with
+2 ps steps and now runs with 5 ps, which reads 0.998 at ff devices with
+wcs passives, where 2 ps read 1.00, and a third of the time.
+
+One mismatch sample at fast stopped its trim, because the sparse solver
+reported a missing pivot inside gmin stepping that then completed. The
+node pair named was inside a dummy npn13G2, whose four terminals all sit
+on vss, so that its junctions carry no current. The trim already took a
+singular matrix inside completed stepping as recovered, and it now takes
+the missing pivot, the same event, alike.
+
+Two binding rows that the schematic met are missed on the extracted core
+in the sign-off run of the whole filter, and stand on the pending list.
+The NF at the trimmed 8.5 GHz codes at fast is 12.001 dB against 12 dB
+(11.98 dB on the schematic). A noise run at those codes with every
+device's share shows the four feedback units at about 40% of the output
+noise, their collector noise landing on n1, the gain pair at about 20%,
+the input sinks at about 13% and R1 at about 7%. S21 at the trimmed
+8.5 GHz codes is 12.85 dB in one of the 10 seeds at slow (sample 3).
+That part needs frequency code 29 at Q code 15, the top one, and the
+neighbouring code 28 reaches 13.40 dB at 0.89% below the target, while
+the trim keeps the code whose fc lies nearer. No fix was tried yet.

@@ -131,6 +131,21 @@ def test_singular_matrix_without_recovery_fails():
     assert first_failure(output) == output[0]
 
 
+def test_missing_pivot_recovered_by_gmin_stepping_passes():
+    output = ["Warning: singular matrix:  check nodes x.q1#baseBP and x.q1#collCI",
+              "Note: Starting dynamic gmin stepping",
+              "Warning: spfactor.c, 230, Pivot for step = 2252 not found",
+              "Note: Dynamic gmin stepping completed",
+              "No. of Data Rows : 3"]
+    assert first_failure(output) is None
+
+
+def test_missing_pivot_without_recovery_fails():
+    output = ["Warning: spfactor.c, 230, Pivot for step = 2252 not found",
+              "No. of Data Rows : 3"]
+    assert first_failure(output) == output[0]
+
+
 def test_recovery_does_not_hide_other_errors():
     output = ["Note: Dynamic gmin stepping completed",
               "Error: no such vector v(out_q)"]

@@ -19,7 +19,8 @@ PROMPT = re.compile(r"^ngspice \d+ -> ")
 
 # A singular matrix met inside gmin or source stepping is recovered when the
 # stepping then completes, so only an unrecovered one voids the command.
-SINGULAR = re.compile(r"singular matrix", re.IGNORECASE)
+# The sparse solver reports the same event as a pivot that it did not find.
+SINGULAR = re.compile(r"singular matrix|pivot for step = \d+ not found", re.IGNORECASE)
 RECOVERED = re.compile(r"(gmin|source) stepping completed", re.IGNORECASE)
 
 # Failures that a fresh ngspice on the same deck can get past

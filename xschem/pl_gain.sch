@@ -34,12 +34,12 @@ C {lab_pin.sym} -80 -70 0 1 {name=l5 lab=n2p}
 C {lab_pin.sym} -120 -40 0 0 {name=l6 lab=n1n}
 C {lab_pin.sym} -80 -10 0 1 {name=l7 lab=gen[7:0]}
 C {lab_pin.sym} -80 -40 0 1 {name=l8 lab=vss}
-T {36 ohm rppd a unit, about 4.5 ohm a side:
+T {36 ohm rppd a unit at the kit's shortest 0.5 um, 4.5 ohm a side:
 degeneration of the load's material, so the gain is a ratio} 0 10 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} -300 40 0 0 {name=REP[7:0] w=5e-6 l=0.45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -300 40 0 0 {name=REP[7:0] w=5.35e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 10 0 0 {name=l37 lab=gep[7:0]}
 C {lab_pin.sym} -300 70 0 0 {name=l38 lab=gtail}
-C {sg13g2_pr/rppd.sym} -100 40 0 0 {name=REN[7:0] w=5e-6 l=0.45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -100 40 0 0 {name=REN[7:0] w=5.35e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 10 0 0 {name=l39 lab=gen[7:0]}
 C {lab_pin.sym} -100 70 0 0 {name=l40 lab=gtail}
 T {6 mA tail, 120 unit cells of 50 uA} -200 100 0 0 0.15 0.15 {}
@@ -60,11 +60,11 @@ C {lab_pin.sym} -300 310 0 0 {name=l14 lab=n2p}
 C {sg13g2_pr/rppd.sym} -200 280 0 0 {name=R2N w=10e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 250 0 0 {name=l15 lab=vcc}
 C {lab_pin.sym} -200 310 0 0 {name=l16 lab=n2n}
-T {n2 is the lowest fixed pole, so it carries the largest capacitor} -100 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} -300 400 0 0 {name=CN2P w=21.2e-6 l=21.2e-6 model=cap_cmim spiceprefix=X m=1}
+T {n2 is the lowest fixed pole, so it carries the largest capacitor, less the drawn n2 wiring} -100 340 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} -300 400 0 0 {name=CN2P w=19.6e-6 l=19.6e-6 model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} -300 370 0 0 {name=l17 lab=n2p}
 C {lab_pin.sym} -300 430 0 0 {name=l18 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -200 400 0 0 {name=CN2N w=21.2e-6 l=21.2e-6 model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} -200 400 0 0 {name=CN2N w=19.6e-6 l=19.6e-6 model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} -200 370 0 0 {name=l19 lab=n2n}
 C {lab_pin.sym} -200 430 0 0 {name=l20 lab=vss}
 
@@ -83,11 +83,11 @@ C {lab_pin.sym} 420 -70 0 1 {name=l25 lab=vcc}
 C {lab_pin.sym} 380 -40 0 0 {name=l26 lab=n2n}
 C {lab_pin.sym} 420 -10 0 1 {name=l27 lab=n3n}
 C {lab_pin.sym} 420 -40 0 1 {name=l28 lab=vss}
-T {C3: pole gm_f/C3 spans the tuning range as I_f moves 9:1} 300 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 200 100 0 0 {name=C3P w=10.05e-6 l=10.05e-6 model=cap_cmim spiceprefix=X m=1}
+T {C3: pole gm_f/C3 spans the tuning range as I_f moves 9:1, with the drawn n3 and fb wiring} 300 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 200 100 0 0 {name=C3P w=8.95e-6 l=8.95e-6 model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 200 70 0 0 {name=l29 lab=n3p}
 C {lab_pin.sym} 200 130 0 0 {name=l30 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 400 100 0 0 {name=C3N w=10.05e-6 l=10.05e-6 model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 400 100 0 0 {name=C3N w=8.95e-6 l=8.95e-6 model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 400 70 0 0 {name=l31 lab=n3n}
 C {lab_pin.sym} 400 130 0 0 {name=l32 lab=vss}
 T {1 pF coupling: 20 ohm at 8 GHz against the 2 kohm base bias} 300 180 0 0 0.15 0.15 {}

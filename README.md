@@ -153,8 +153,8 @@ no other start-up is shown.
 ## Use
 
 The project needs the `signoff` command, the sign-off tool of this
-design flow, besides ngspice, xschem, GNU make and Python 3 with its venv
-module. `make setup` installs NumPy and pytest into a virtual environment
+design flow, besides ngspice, xschem, Magic, KLayout, Netgen, GNU make and
+Python 3 with its venv module. `make setup` installs NumPy and pytest into a virtual environment
 in `build/venv`, because pip refuses a Python that the distribution
 manages. The Makefile puts `build/venv/bin` first on PATH, so the
 `python3` of the trim benches is the environment's own. Only a run whose last line is `SIGNOFF PASS` is
@@ -178,8 +178,11 @@ missed its limit, which signoff prints above and keeps in
 simulation failed, when a trim log is missing, or when a log lacks a
 target's line.
 
-`make signoff` runs the whole sign-off on every configuration in
-`signoff/`, and `make tune-sweep` records the centre frequency of every
+`make layout` draws pl_qctl, pl_input and pl_gain into `build/gds/`.
+KLayout draws each kit device of a cell from its table in `layout/`, and
+the cell's Magic script places and wires them. `make layout-plots`
+renders the three layouts into `doc/`. `make signoff` runs the whole
+sign-off on every configuration in `signoff/`, and `make tune-sweep` records the centre frequency of every
 frequency code at tt in `doc/tune_tt.csv`. `make crossings` runs the
 short benches, the power-up run and the nominal trim at nine corners that cross process,
 passives, supply and temperature, which the locked corners do not, and
@@ -193,6 +196,7 @@ records every printed figure in `doc/crossings.csv`.
 | spice/    | pl_core, its wire-load estimates and the pesto_loop top level |
 | benches/  | ngspice decks, the fixture and the crossing runs              |
 | trim/     | production trim script and its measurements                   |
-| signoff/  | sign-off configuration, locked limits and the pending list    |
+| layout/   | device tables and Magic scripts of the drawn cells            |
+| signoff/  | sign-off configurations, locked limits and the pending list   |
 | tests/    | unit tests, test cases and planted faults                     |
 | doc/      | design review, failures and curves                            |
