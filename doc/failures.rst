@@ -549,4 +549,15 @@ the input sinks at about 13% and R1 at about 7%. S21 at the trimmed
 8.5 GHz codes is 12.85 dB in one of the 10 seeds at slow (sample 3).
 That part needs frequency code 29 at Q code 15, the top one, and the
 neighbouring code 28 reaches 13.40 dB at 0.89% below the target, while
-the trim keeps the code whose fc lies nearer. No fix was tried yet.
+the trim kept the code whose fc lies nearer. A part that stays below the
+S21 level at the top Q code now takes the frequency code on the other
+side of the target, when its fc lies within 1% of the target and its
+peak is higher. The trim at slow then gives 13.40 dB in that seed and
+keeps every other seed's codes.
+
+The NF miss has no fix yet. The same noise run with the wiring
+capacitance of rf_inp and rf_inn removed from the extracted pl_input
+reads 0.043 dB less input noise, so a shorter input bus can win back the
+0.02 dB that extraction added but leaves no margin. A real margin needs
+less noise from the feedback units, whose current is the tuning current
+and is highest at 8.5 GHz.

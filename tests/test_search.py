@@ -264,3 +264,45 @@ def test_bound_that_no_code_meets_fails():
 def test_bound_outside_the_band_is_refused(bound):
     with pytest.raises(ValueError, match="bound"):
         Search(Resonator(), TARGET, bandwidth_bound=bound)
+
+
+# ---------------------------------------------------------------- reach at the top Q code
+
+class ShortResonator(Resonator):
+    """Its peak stays below 15 dB at every Q code and falls as fcode rises."""
+
+    def peak_db(self, fcode, qcode):
+        return 3.0 + 0.6 * qcode - 0.3 * fcode
+
+    def quality(self, qcode):
+        return 3.0 + 0.6 * qcode
+
+
+def test_short_part_takes_the_code_across_the_target_within_one_percent():
+    device = ShortResonator(pull=0.0)
+    # fc of code 20 lies 0.75% above the target and fc of code 19 0.94% below
+    target = device.fc(20, 15) / 1.0075
+    assert abs(device.fc(19, 15) / target - 1) < search.REACH_SPAN
+    trimmed = Search(device, target).run()
+    assert (trimmed.fcode, trimmed.qcode) == (19, 15)
+    assert trimmed.s21_db == pytest.approx(device.peak_db(19, 15), abs=0.02)
+    assert any(line.startswith("reach  f 19 q 15") for line in trimmed.trace)
+
+
+def test_short_part_keeps_its_code_when_the_other_is_too_far():
+    device = ShortResonator(pull=0.0)
+    # fc of code 19 lies 1.3% below this target, outside the span
+    target = device.fc(20, 15) / 1.004
+    trimmed = Search(device, target).run()
+    assert abs(device.fc(19, 15) / target - 1) > search.REACH_SPAN
+    assert (trimmed.fcode, trimmed.qcode) == (20, 15)
+    assert not any(line.startswith("reach") for line in trimmed.trace)
+
+
+def test_short_part_keeps_its_code_when_the_other_is_lower():
+    device = ShortResonator(pull=0.0)
+    # the nearer code 19 lies below the target, the other one is 20 with less S21
+    target = device.fc(19, 15) * 1.004
+    trimmed = Search(device, target).run()
+    assert (trimmed.fcode, trimmed.qcode) == (19, 15)
+    assert not any(line.startswith("reach") for line in trimmed.trace)

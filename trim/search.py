@@ -17,6 +17,7 @@ TONE_HIGH      = 1.03
 SWEEP_SPAN     = 0.2
 SWEEP_POINTS   = 81
 MAX_ROUNDS     = 3
+REACH_SPAN     = 0.01
 
 
 @dataclass
@@ -45,6 +46,10 @@ class Search:
     x 1.03, then the neighbour whose swept fc lies nearer the target is
     kept. The Q code is found on the peak S21, re-centring the frequency
     code at every Q step, because Q moves the peak.
+
+    A part that stays below the S21 level at the top Q code may take the
+    frequency code on the other side of the target instead, when that
+    code's fc lies within 1% of the target and its peak is higher.
 
     With a bandwidth bound, every Q code read is also checked on two tones
     at its swept peak plus and minus half the bound. When both lie within
@@ -243,5 +248,22 @@ class Search:
             if not changed:
                 break
 
+        fcode = self.reach(fcode, qcode)
         fc, level = self.swept(fcode, qcode)
         return Trimmed(self.target, fcode, qcode, fc, level, rounds, self.runs, self.trace)
+
+    def reach(self, fcode, qcode):
+        """The code across the target, where the top Q code falls short of the level."""
+        fc, level = self.swept(fcode, qcode)
+        if qcode != self.q_codes - 1 or level >= self.s21_target_db:
+            return fcode
+        other = fcode - 1 if fc > self.target else fcode + 1
+        if not 0 <= other < self.f_codes:
+            return fcode
+        other_fc, other_level = self.swept(other, qcode)
+        if abs(other_fc / self.target - 1) > REACH_SPAN or other_level <= level:
+            return fcode
+        if self.too_wide(other, qcode):
+            return fcode
+        self.trace.append(f"reach  f {other} q {qcode} for {other_level - level:.3f} dB more")
+        return other

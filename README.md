@@ -115,33 +115,47 @@ the crossing runs.
 
 ## Status
 
-This is the second circuit on transistors, revised for dynamic range.
-pl_gain is an 8-unit pair with emitter degeneration and loads in rppd,
-the followers have 8 units a side, the Q device is 400 um wide, the
-output followers drive 50 ohm with no series resistor, and the frequency
-DAC has four segments. The trim stops its Q search where the bandwidth at
-7.5 GHz would pass 1.4 GHz and ends with a kick transient at its final
-codes, which fails a part that rings.
+This is the second circuit on transistors, revised for dynamic range,
+with pl_input, pl_gain and pl_qctl drawn. pl_gain is an 8-unit pair with
+emitter degeneration and loads in rppd, the followers have 8 units a
+side, the Q device is 400 um wide, the output followers drive 50 ohm with
+no series resistor, and the frequency DAC has four segments. The trim
+stops its Q search where the bandwidth at 7.5 GHz would pass 1.4 GHz and
+ends with a kick transient at its final codes, which fails a part that
+rings. A part that stays below 15 dB at the top Q code takes the
+frequency code on the other side of the target instead, when that code's
+fc lies within 1% of the target and its peak is higher.
 
-Every binding row of the specification that is judged on transistors is
-met on the schematic in the run above, except the model's agreement,
-which waits for the model. Loop tails on ΔVBE references were built and
-measured, and widened the loop-gain spread at the locked corners, so the
-tails are on iref again (design failures, section 12). The own rows for
-the drift of fc over temperature, the tuning range of each process set at
--40 C and 85 C and the reach of the top Q code are missed and stand on
-the pending list. At the crossings of process, passives, supply and
-temperature that `make crossings` runs, ff devices with wcs passives ring
-at the top Q code, and three other crossings cannot trim every target
-(design failures, section 16). Tails that track the passives, or hold
-each stage's gain, were tried on an exploration copy and do not hold the
-top Q code at every crossing without losing slow, so that case stands on
-the pending list as out of reach for this scheme (design failures,
-section 18). Not built yet: the layout and extraction of pl_input,
-pl_gain and pl_qctl, the SystemVerilog model with its bench and the
-model_fc row, the trim yield on the model, the planted pl_fdac and layout
-faults, and the datasheet. The planted swapped cross-coupling in pl_core
-is caught by the passband row.
+In the run above the three drawn cells are simulated from their
+extracted netlists and the other four blocks from their schematics. The
+tool prints "on the schematic" for every row of that run, because part
+of the circuit is still schematic. Every binding row of the
+specification that is judged on transistors is met, except two. The NF
+at the trimmed 8.5 GHz codes is 12.001 dB at fast against 12 dB, and the
+model's agreement waits for the model. Both stand on the pending list,
+and the NF is described in the design failures note, section 20. The
+drawn wiring first pulled fc down by 13.6%, so the tank capacitors CN1,
+CN2 and C3 were reduced by the wiring on their nodes.
+
+Loop tails on ΔVBE references were built and measured, and widened the
+loop-gain spread at the locked corners, so the tails are on iref again
+(design failures, section 12). The own rows for the drift of fc over
+temperature, the tuning range of each process set at -40 C and 85 C and
+the reach of the top Q code are missed and stand on the pending list. At
+the crossings of process, passives, supply and temperature that `make
+crossings` ran on the schematic, ff devices with wcs passives ring at the
+top Q code, and three other crossings cannot trim every target (design
+failures, section 16). The kick bench on the extracted core still rings
+at ff devices with wcs passives (0.998 at frequency code 15). Tails that
+track the passives, or hold each stage's gain, were tried on an
+exploration copy and do not hold the top Q code at every crossing
+without losing slow, so that case stands on the pending list as out of
+reach for this scheme (design failures, section 18). Not built yet: the
+SystemVerilog model with its bench and the model_fc row, the trim yield
+on the model, the planted pl_fdac fault and the datasheet. The planted
+swapped cross-coupling in pl_core is caught by the passband row, and the
+planted feedback unit on the wrong side of the pl_input layout is caught
+by LVS.
 
 A code change settles within about 130 ns (settle bench), so a tester
 waits at least that long before it measures. After a 100 ns vcc ramp from
@@ -149,6 +163,32 @@ waits at least that long before it measures. After a 100 ns vcc ramp from
 fast, and a kick at the top codes then decays (powerup bench, own gating
 rows powerup and powerup_ring). pesto_loop has no self-biased block, so
 no other start-up is shown.
+
+## Layout
+
+pl_input, pl_gain and pl_qctl are drawn in Magic from the kit's
+npn13G2 cell and KLayout PCells, each by its own script in `layout/`.
+pl_input is one row of 22 npn13G2 at a 6.7 um pitch, in which the
+common-base units of the two sides are interleaved about the centre with
+the four feedback units in the middle and a grounded dummy at each end.
+pl_gain keeps its pair as ABBA groups about the centre with a dummy at
+each end, the followers above it and the capacitors over both rows.
+pl_qctl is one 80-finger thick-oxide PMOS. Each cell has its own
+sign-off configuration with DRC, LVS, a capacitance extraction and one
+row on the block alone. The table below gives their figures from the
+clean-clone run named under Results.
+
+| Cell     | Area (um2) | Wiring (fF) | Own row                                        | Limit       | Extracted, worst |
+|----------|------------|-------------|------------------------------------------------|-------------|------------------|
+| pl_input | 6751       | 212.6       | differential S11 at 7.5 GHz                    | at most -14 dB | -18.18 dB (fast) |
+| pl_gain  | 4034       | 351.5       | differential gain from n1 to n2 at 7.5 GHz     | 3.5 to 7.0 dB  | 5.86 dB (fast) |
+| pl_qctl  | 628        | 93.6        | differential load on n2, gate at the supply    | at most 200 fF | 177.0 fF (slow) |
+
+The pictures `doc/pl_input_layout.png`, `doc/pl_gain_layout.png` and
+`doc/pl_qctl_layout.png` are made by `make layout-plots`. The netlist
+that is signed off is Magic's extraction with the fingers of each MOS
+merged by multiplier (`layout/merge_fingers.py`), which simulates alike
+in two thirds of the time.
 
 ## Use
 
