@@ -561,3 +561,8 @@ reads 0.043 dB less input noise, so a shorter input bus can win back the
 0.02 dB that extraction added but leaves no margin. A real margin needs
 less noise from the feedback units, whose current is the tuning current
 and is highest at 8.5 GHz.
+
+Narrower input buses with wider gaps to vcb were tried on pl_input. They
+cut the wiring of rf_inp from 36 to 33 fF only, because most of it lies
+in the emitter straps, the sinks' drain bars and the base straps beside
+them, so the layout was left as it was.

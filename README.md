@@ -44,74 +44,79 @@ the DAC switches directly.
 ## Results
 
 The table below is copied from `spec/table.md` of the sign-off run made by
-`.ci/run` on a clean clone of commit 950014a on 2026-12-20
-(`signoff run signoff/pesto_loop.toml`, kind models, 574 s on 8 cores;
-the whole of `.ci/run` took 9 min 59 s and 51 CPU-minutes, user plus
-system time from `/usr/bin/time`). Every figure is from the schematic with
-estimated wire loads, at the corners tt, slow and fast, and the trimmed
-rows from 10 fixed mismatch seeds a corner. The rows after the power,
-kick, Rollett and model rows are stretch rows, the specification's and
-the project's own, which gate nothing, except the project's own power-up
-rows at the end, which gate. The run ended `SIGNOFF OPEN`, with the
-misses on the pending list.
+`.ci/run` on a clean clone of commit 508fb27 on 2026-12-20
+(`signoff run signoff/pesto_loop.toml`, kind models, 613 s on 8 cores;
+the whole of `.ci/run` took 11 min 17 s and 62 CPU-minutes, user plus
+system time from `/usr/bin/time`). pl_input, pl_gain and pl_qctl are
+simulated from their extracted netlists, and pl_outbuf, pl_fdac, pl_qdac
+and pl_bias from their schematics with estimated wire loads on the links
+to them. The tool marks every row of this mixed run "on the schematic".
+The figures are at the corners tt, slow and fast, and the trimmed rows
+from 10 fixed mismatch seeds a corner. The rows after the power, kick,
+Rollett and model rows are stretch rows, the specification's and the
+project's own, which gate nothing, except the project's own power-up rows
+at the end, which gate. The run ended `SIGNOFF OPEN`, with the misses on
+the pending list, and the three drawn cells' own configurations ended
+`SIGNOFF PASS`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| centre frequency at frequency code 16 and Q code 8 | at least 6.5, at most 8.5 | 7.1857 | GHz | tt | 7.1857 | 7.1857 | met on the schematic |
-| centre frequency at frequency code 0 and Q code 8 | at most 6.37 | 5.6983 | GHz | fast | 5.0495 | 5.6983 | met on the schematic |
-| centre frequency at frequency code 31 and Q code 8 | at least 8.67 | 8.8072 | GHz | slow | 8.8072 | 10.229 | met on the schematic |
-| trimmed centre frequency against 6.5 GHz | at least -2, at most 2 | 1.0523 | % | tt sample 6 | -0.99368 | 1.0523 | met on the schematic |
-| trimmed centre frequency against 7.5 GHz | at least -2, at most 2 | 0.82177 | % | fast sample 10 | -0.7752 | 0.82177 | met on the schematic |
-| trimmed centre frequency against 8.5 GHz | at least -2, at most 2 | -0.97711 | % | tt sample 5 | -0.97711 | 0.83503 | met on the schematic |
-| S21 at the trimmed centre, 6.5 GHz target | at least 13, at most 17 | 15.452 | dB | tt sample 7 | 14.599 | 15.452 | met on the schematic |
-| S21 at the trimmed centre, 7.5 GHz target | at least 13, at most 17 | 16.288 | dB | fast sample 10 | 14.449 | 16.288 | met on the schematic |
-| S21 at the trimmed centre, 8.5 GHz target | at least 13, at most 17 | 13.558 | dB | slow sample 5 | 13.558 | 15.623 | met on the schematic |
-| -3 dB bandwidth at the trimmed 7.5 GHz codes | at least 0.6, at most 1.5 | 1.3458 | GHz | tt | 1.2355 | 1.3458 | met on the schematic |
-| worst S11 from 6.5 to 8.5 GHz at each of the three trimmed code pairs | at most -9 | -19.317 | dB | fast | -21.026 | -19.317 | met on the schematic |
-| noise figure from .noise at the trimmed centre, worst of the three targets | at most 12 | 11.98 | dB | fast | 10.774 | 11.98 | met on the schematic |
-| input 1-dB compression at the trimmed codes, worst of the three targets | at least -36 | -35.789 | dBm | slow | -35.789 | -35.258 | met on the schematic |
-| supply power at the top frequency code, from a transient | at most 45 | 29.387 | mW | tt | 29.387 | 29.387 | met on the schematic |
-| differential ring 15 to 20 ns after a kick over that 1 to 6 ns after, top Q code | at most 0.5 | 0.026306 |  | slow | 0.0037699 | 0.026306 | met on the schematic |
-| least Rollett factor from 1 to 20 GHz at the top Q code | at least 1 | 124.45 |  | tt | 124.45 | 416.76 | met on the schematic |
+| centre frequency at frequency code 16 and Q code 8 | at least 6.5, at most 8.5 | 7.208 | GHz | tt | 7.208 | 7.208 | met on the schematic |
+| centre frequency at frequency code 0 and Q code 8 | at most 6.37 | 5.6289 | GHz | fast | 5.1292 | 5.6289 | met on the schematic |
+| centre frequency at frequency code 31 and Q code 8 | at least 8.67 | 8.9575 | GHz | slow | 8.9575 | 10.137 | met on the schematic |
+| trimmed centre frequency against 6.5 GHz | at least -2, at most 2 | -1.2655 | % | fast sample 2 | -1.2655 | 1.0929 | met on the schematic |
+| trimmed centre frequency against 7.5 GHz | at least -2, at most 2 | 0.95432 | % | tt sample 10 | -0.79959 | 0.95432 | met on the schematic |
+| trimmed centre frequency against 8.5 GHz | at least -2, at most 2 | 1.3258 | % | tt sample 7 | -1.3109 | 1.3258 | met on the schematic |
+| S21 at the trimmed centre, 6.5 GHz target | at least 13, at most 17 | 14.533 | dB | fast sample 5 | 14.533 | 15.405 | met on the schematic |
+| S21 at the trimmed centre, 7.5 GHz target | at least 13, at most 17 | 16.78 | dB | fast sample 8 | 14.659 | 16.78 | met on the schematic |
+| S21 at the trimmed centre, 8.5 GHz target | at least 13, at most 17 | 13.403 | dB | slow sample 3 | 13.403 | 15.631 | met on the schematic |
+| -3 dB bandwidth at the trimmed 7.5 GHz codes | at least 0.6, at most 1.5 | 1.372 | GHz | tt | 1.2715 | 1.372 | met on the schematic |
+| worst S11 from 6.5 to 8.5 GHz at each of the three trimmed code pairs | at most -9 | -16.016 | dB | fast | -17.044 | -16.016 | met on the schematic |
+| noise figure from .noise at the trimmed centre, worst of the three targets | at most 12 | 12.001 | dB | fast | 10.804 | 12.001 | missed on the schematic |
+| input 1-dB compression at the trimmed codes, worst of the three targets | at least -36 | -35.866 | dBm | slow | -35.866 | -34.264 | met on the schematic |
+| supply power at the top frequency code, from a transient | at most 45 | 29.386 | mW | tt | 29.386 | 29.386 | met on the schematic |
+| differential ring 15 to 20 ns after a kick over that 1 to 6 ns after, top Q code | at most 0.5 | 0.023012 |  | slow | 0.0037027 | 0.023012 | met on the schematic |
+| least Rollett factor from 1 to 20 GHz at the top Q code | at least 1 | 40.891 |  | tt | 40.891 | 148.66 | met on the schematic |
 | largest difference of the model's centre frequency from the transistors, across codes | at most 1.5 |  | % |  |  |  | not measured |
-| input third-order intercept at the trimmed 7.5 GHz codes | at least -25 | -31.332 | dBm | slow | -31.332 | -29.794 | missed on the schematic (stretch) |
-| spread of Q after trim at 7.5 GHz, sigma over mean | at most 0.1 | 0.042689 |  | fast, sigma/mean of 10 samples | 0.029207 | 0.042689 | met on the schematic (stretch) |
-| largest fraction of the oscillation threshold at Q code 15, frequency codes 0, 15, 31 | at most 0.95 | 0.86336 |  | tt | 0.76671 | 0.86336 | met on the schematic (stretch) |
-| least fraction of the oscillation threshold at Q code 15, enough for Q 8 | at least 0.74 | 0.61348 |  | slow | 0.61348 | 0.68733 | missed on the schematic (stretch) |
-| spread of that fraction over the frequency codes at Q code 15 | at most 1.5 | 1.2749 |  | fast | 1.2498 | 1.2749 | met on the schematic (stretch) |
-| loop gain T0 at frequency code 0, Q code 0 | no limit | 3.6774 |  | tt | 3.4087 | 5.4661 | measured on the schematic (stretch) |
-| oscillation threshold at frequency code 0, Q code 0 | no limit | 12.105 |  | tt | 11.82 | 12.838 | measured on the schematic (stretch) |
-| 180-degree frequency of the loop at frequency code 0, Q code 0 | no limit | 8.1269 | GHz | tt | 6.914 | 8.8639 | measured on the schematic (stretch) |
-| loop gain T0 at frequency code 15, Q code 0 | no limit | 4.3319 |  | tt | 4.1154 | 6.2243 | measured on the schematic (stretch) |
-| oscillation threshold at frequency code 15, Q code 0 | no limit | 9.6333 |  | tt | 9.6087 | 10.778 | measured on the schematic (stretch) |
-| 180-degree frequency of the loop at frequency code 15, Q code 0 | no limit | 9.3772 | GHz | tt | 8.2033 | 10.239 | measured on the schematic (stretch) |
-| loop gain T0 at frequency code 31, Q code 0 | no limit | 5.2185 |  | tt | 5.1811 | 7.0367 | measured on the schematic (stretch) |
-| oscillation threshold at frequency code 31, Q code 0 | no limit | 11.301 |  | tt | 11.262 | 13.163 | measured on the schematic (stretch) |
-| 180-degree frequency of the loop at frequency code 31, Q code 0 | no limit | 12.686 | GHz | tt | 11.279 | 13.773 | measured on the schematic (stretch) |
-| loop gain T0 at frequency code 0, Q code 15 | no limit | 9.5386 |  | tt | 8.6048 | 9.5386 | measured on the schematic (stretch) |
-| oscillation threshold at frequency code 0, Q code 15 | no limit | 13.878 |  | tt | 13.161 | 14.545 | measured on the schematic (stretch) |
-| 180-degree frequency of the loop at frequency code 0, Q code 15 | no limit | 6.3315 | GHz | tt | 6.1601 | 6.9625 | measured on the schematic (stretch) |
-| loop gain T0 at frequency code 15, Q code 15 | no limit | 11.343 |  | tt | 10.206 | 11.343 | measured on the schematic (stretch) |
-| oscillation threshold at frequency code 15, Q code 15 | no limit | 13.138 |  | tt | 12.54 | 13.311 | measured on the schematic (stretch) |
-| 180-degree frequency of the loop at frequency code 15, Q code 15 | no limit | 7.7299 | GHz | tt | 7.5166 | 8.4666 | measured on the schematic (stretch) |
-| loop gain T0 at frequency code 31, Q code 15 | no limit | 14.247 |  | tt | 11.701 | 14.247 | measured on the schematic (stretch) |
-| oscillation threshold at frequency code 31, Q code 15 | no limit | 17.767 |  | tt | 16.782 | 17.767 | measured on the schematic (stretch) |
-| 180-degree frequency of the loop at frequency code 31, Q code 15 | no limit | 10.709 | GHz | tt | 10.441 | 11.67 | measured on the schematic (stretch) |
-| largest step of the centre frequency between neighbouring codes, Q code 8 | at most 3 | 2.8346 | % | fast | 2.7463 | 2.8346 | met on the schematic (stretch) |
-| time for supply current and Q gate to settle after the trim pins rise | at most 300 | 132.7 | ns | tt | 55.651 | 132.7 | met on the schematic (stretch) |
-| centre frequency at code 0 of each process set at -40 C and 85 C | at most 6.37 | 7.9018 | GHz | fast temp=-40 | 3.8293 | 7.9018 | missed on the schematic (stretch) |
-| centre frequency at code 31 of each process set at -40 C and 85 C | at least 8.67 | 6.8473 | GHz | slow temp=85 | 6.8473 | 13.747 | missed on the schematic (stretch) |
-| largest move of fc at -40 C and 85 C from its value at 27 C, frequency codes 0, 16, 31, Q code 8 | at most 2 | 20.458 | % | fast | 16.646 | 20.458 | missed on the schematic (stretch) |
-| move of fc from 1.43 V to 1.58 V at 27 C, frequency code 16, Q code 8 | no limit | 4.8325 | % | tt | 4.7244 | 4.8325 | measured on the schematic (stretch) |
-| ring after the trim's own kick at its final codes, worst of the three targets | at most 0.5 | 0.0068945 |  | fast | 0.002639 | 0.0068945 | met on the schematic (stretch) |
-| time after a 100 ns vcc ramp for supply current and Q gate to settle, frequency and Q codes 15 | at most 300 | 60.323 | ns | slow | 54.257 | 60.323 | met on the schematic |
-| ring 15 to 20 ns after a kick at the end of the power-up run over that 1 to 6 ns after | at most 0.5 | 0.0023553 |  | slow | 0.0016857 | 0.0023553 | met on the schematic |
+| input third-order intercept at the trimmed 7.5 GHz codes | at least -25 | -31.482 | dBm | slow | -31.482 | -29.819 | missed on the schematic (stretch) |
+| spread of Q after trim at 7.5 GHz, sigma over mean | at most 0.1 | 0.044792 |  | fast, sigma/mean of 10 samples | 0.010858 | 0.044792 | met on the schematic (stretch) |
+| largest fraction of the oscillation threshold at Q code 15, frequency codes 0, 15, 31 | at most 0.95 | 0.84853 |  | tt | 0.75563 | 0.84853 | met on the schematic (stretch) |
+| least fraction of the oscillation threshold at Q code 15, enough for Q 8 | at least 0.74 | 0.58076 |  | slow | 0.58076 | 0.65363 | missed on the schematic (stretch) |
+| spread of that fraction over the frequency codes at Q code 15 | at most 1.5 | 1.3148 |  | fast | 1.2982 | 1.3148 | met on the schematic (stretch) |
+| loop gain T0 at frequency code 0, Q code 0 | no limit | 3.6264 |  | tt | 3.3564 | 5.3988 | measured on the schematic (stretch) |
+| oscillation threshold at frequency code 0, Q code 0 | no limit | 13.065 |  | tt | 12.784 | 13.59 | measured on the schematic (stretch) |
+| 180-degree frequency of the loop at frequency code 0, Q code 0 | no limit | 8.4636 | GHz | tt | 7.2296 | 9.1063 | measured on the schematic (stretch) |
+| loop gain T0 at frequency code 15, Q code 0 | no limit | 4.2639 |  | tt | 4.0439 | 6.1378 | measured on the schematic (stretch) |
+| oscillation threshold at frequency code 15, Q code 0 | no limit | 9.8243 |  | tt | 9.8243 | 10.844 | measured on the schematic (stretch) |
+| 180-degree frequency of the loop at frequency code 15, Q code 0 | no limit | 9.5316 | GHz | tt | 8.3927 | 10.275 | measured on the schematic (stretch) |
+| loop gain T0 at frequency code 31, Q code 0 | no limit | 5.1314 |  | tt | 5.0852 | 6.933 | measured on the schematic (stretch) |
+| oscillation threshold at frequency code 31, Q code 0 | no limit | 11.213 |  | tt | 11.203 | 12.933 | measured on the schematic (stretch) |
+| 180-degree frequency of the loop at frequency code 31, Q code 0 | no limit | 12.788 | GHz | tt | 11.453 | 13.712 | measured on the schematic (stretch) |
+| loop gain T0 at frequency code 0, Q code 15 | no limit | 9.4145 |  | tt | 8.4795 | 9.4145 | measured on the schematic (stretch) |
+| oscillation threshold at frequency code 0, Q code 15 | no limit | 14.403 |  | tt | 13.593 | 15.185 | measured on the schematic (stretch) |
+| 180-degree frequency of the loop at frequency code 0, Q code 15 | no limit | 6.4228 | GHz | tt | 6.3722 | 6.9452 | measured on the schematic (stretch) |
+| loop gain T0 at frequency code 15, Q code 15 | no limit | 11.175 |  | tt | 10.071 | 11.175 | measured on the schematic (stretch) |
+| oscillation threshold at frequency code 15, Q code 15 | no limit | 13.17 |  | tt | 12.533 | 13.329 | measured on the schematic (stretch) |
+| 180-degree frequency of the loop at frequency code 15, Q code 15 | no limit | 7.7253 | GHz | tt | 7.6395 | 8.329 | measured on the schematic (stretch) |
+| loop gain T0 at frequency code 31, Q code 15 | no limit | 14.024 |  | tt | 11.539 | 14.024 | measured on the schematic (stretch) |
+| oscillation threshold at frequency code 31, Q code 15 | no limit | 17.553 |  | tt | 16.555 | 17.553 | measured on the schematic (stretch) |
+| 180-degree frequency of the loop at frequency code 31, Q code 15 | no limit | 10.647 | GHz | tt | 10.549 | 11.428 | measured on the schematic (stretch) |
+| largest step of the centre frequency between neighbouring codes, Q code 8 | at most 3 | 2.9256 | % | fast | 2.7069 | 2.9256 | met on the schematic (stretch) |
+| time for supply current and Q gate to settle after the trim pins rise | at most 300 | 104.48 | ns | tt | 52.81 | 104.48 | met on the schematic (stretch) |
+| centre frequency at code 0 of each process set at -40 C and 85 C | at most 6.37 | 7.829 | GHz | fast temp=-40 | 3.8793 | 7.829 | missed on the schematic (stretch) |
+| centre frequency at code 31 of each process set at -40 C and 85 C | at least 8.67 | 6.9492 | GHz | slow temp=85 | 6.9492 | 13.646 | missed on the schematic (stretch) |
+| largest move of fc at -40 C and 85 C from its value at 27 C, frequency codes 0, 16, 31, Q code 8 | at most 2 | 20.511 | % | fast | 16.862 | 20.511 | missed on the schematic (stretch) |
+| move of fc from 1.43 V to 1.58 V at 27 C, frequency code 16, Q code 8 | no limit | 4.8185 | % | tt | 4.7637 | 4.8409 | measured on the schematic (stretch) |
+| ring after the trim's own kick at its final codes, worst of the three targets | at most 0.5 | 0.0070289 |  | fast | 0.0027508 | 0.0070289 | met on the schematic (stretch) |
+| time after a 100 ns vcc ramp for supply current and Q gate to settle, frequency and Q codes 15 | at most 300 | 59.77 | ns | slow | 56.221 | 59.77 | met on the schematic |
+| ring 15 to 20 ns after a kick at the end of the power-up run over that 1 to 6 ns after | at most 0.5 | 0.0025484 |  | slow | 0.0018695 | 0.0025484 | met on the schematic |
 
-Three margins are thin: P1dB is -35.79 dBm at slow against -36 dBm, the
-NF is 11.98 dB at fast against 12 dB, and S21 at 8.5 GHz falls to
-13.56 dB in one seed at slow. The design failures note, sections 11 to
-17, gives the trials behind these figures, and `doc/crossings.csv` holds
-the crossing runs.
+Three margins are thin. The NF is 12.001 dB at fast against 12 dB and
+stands on the pending list, P1dB is -35.87 dBm at slow against -36 dBm,
+and S21 at 8.5 GHz falls to 13.40 dB in one seed at slow. The design
+failures note, sections 11 to 17 and 20, gives the trials behind these
+figures, and `doc/crossings.csv` holds the crossing runs made on the
+schematic before the layout.
 
 ## Status
 
@@ -176,13 +181,13 @@ each end, the followers above it and the capacitors over both rows.
 pl_qctl is one 80-finger thick-oxide PMOS. Each cell has its own
 sign-off configuration with DRC, LVS, a capacitance extraction and one
 row on the block alone. The table below gives their figures from the
-clean-clone run named under Results.
+clean-clone run named under Results, over the corners tt, slow and fast.
 
-| Cell     | Area (um2) | Wiring (fF) | Own row                                        | Limit       | Extracted, worst |
-|----------|------------|-------------|------------------------------------------------|-------------|------------------|
-| pl_input | 6751       | 212.6       | differential S11 at 7.5 GHz                    | at most -14 dB | -18.18 dB (fast) |
-| pl_gain  | 4034       | 351.5       | differential gain from n1 to n2 at 7.5 GHz     | 3.5 to 7.0 dB  | 5.86 dB (fast) |
-| pl_qctl  | 628        | 93.6        | differential load on n2, gate at the supply    | at most 200 fF | 177.0 fF (slow) |
+| Cell     | Area (um2) | Wiring (fF) | Own row                                     | Limit          | Extracted           |
+|----------|------------|-------------|---------------------------------------------|----------------|---------------------|
+| pl_input | 6751       | 212.6       | differential S11 at 7.5 GHz                 | at most -14 dB | -19.51 to -18.18 dB |
+| pl_gain  | 4034       | 351.5       | differential gain from n1 to n2 at 7.5 GHz  | 3.5 to 7.0 dB  | 4.15 to 5.86 dB     |
+| pl_qctl  | 628        | 93.6        | differential load on n2, gate at the supply | at most 200 fF | 172.0 to 177.0 fF   |
 
 The pictures `doc/pl_input_layout.png`, `doc/pl_gain_layout.png` and
 `doc/pl_qctl_layout.png` are made by `make layout-plots`. The netlist
