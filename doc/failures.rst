@@ -566,3 +566,11 @@ Narrower input buses with wider gaps to vcb were tried on pl_input. They
 cut the wiring of rf_inp from 36 to 33 fF only, because most of it lies
 in the emitter straps, the sinks' drain bars and the base straps beside
 them, so the layout was left as it was.
+
+Source resistors of 100 ohm under the follower sinks of pl_fdac (50 ohm
+under the tail mirror) were tried on a copy of the extracted netlist.
+They lower the input noise at the trimmed 8.5 GHz codes at fast by
+0.044 dB, but at slow and frequency code 31 the follower outputs sit at
+0.22 V, where the sink has 0.03 V above its saturation voltage, and the
+75 mV drop puts it in triode. The schematic was left as it was, and the
+NF row stands on the pending list after these two trials.
