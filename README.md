@@ -225,8 +225,10 @@ target's line.
 
 `make layout` draws pl_qctl, pl_input and pl_gain into `build/gds/`.
 KLayout draws each kit device of a cell from its table in `layout/`, and
-the cell's Magic script places and wires them. `make layout-plots`
-renders the three layouts into `doc/`. `make signoff` runs the whole
+the cell's Magic script places and wires them. `make extract` runs
+Magic's extraction of each and merges its MOS fingers into the netlist
+that is signed off. `make layout-plots` renders the three layouts into
+`doc/`. `make signoff` runs the whole
 sign-off on every configuration in `signoff/`, and `make tune-sweep` records the centre frequency of every
 frequency code at tt in `doc/tune_tt.csv`. `make crossings` runs the
 short benches, the power-up run and the nominal trim at nine corners that cross process,
