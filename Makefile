@@ -75,7 +75,7 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl build/layout/%/devices.tcl
 # two thirds of the time.
 extract: $(EXTRACTED)
 
-build/extracted/%.merged.spice: build/gds/%.gds build/xschem/%.spice signoff/%.toml layout/merge_fingers.py
+build/extracted/%.merged.spice: build/gds/%.gds build/xschem/%.spice signoff/%.toml layout/merge_fingers.py | $(VENV)/installed
 	rm -f build/extracted/$*.spice
 	signoff extract signoff/$*.toml $* -D own_netlist=
 	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@

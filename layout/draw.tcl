@@ -6,7 +6,7 @@
 # GDS cells, read read-only, so that their layers reach the output intact.
 
 proc start {cell} {
-    global dev build
+    global dev
     set build build/layout/$cell
     source $build/devices.tcl
     gds readonly true

@@ -11,7 +11,6 @@
 # fingers in parallel. Every other line, the wiring capacitors included, is
 # kept as it is.
 
-import re
 import sys
 from collections import OrderedDict
 

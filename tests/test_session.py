@@ -118,31 +118,21 @@ def test_wrdata_tells_apart_times_a_femtosecond_apart(ngspice_batch, tmp_path):
 
 # ---------------------------------------------------------------- output screening
 
-def test_singular_matrix_recovered_by_gmin_stepping_passes():
-    output = ["Warning: singular matrix:  check node x.q1#baseBI",
+STEPPING_WARNINGS = ["Warning: singular matrix:  check node x.q1#baseBI",
+                     "Warning: spfactor.c, 230, Pivot for step = 2252 not found"]
+
+
+@pytest.mark.parametrize("warning", STEPPING_WARNINGS)
+def test_warning_recovered_by_gmin_stepping_passes(warning):
+    output = [warning,
               "Note: Dynamic gmin stepping completed",
               "No. of Data Rows : 3"]
     assert first_failure(output) is None
 
 
-def test_singular_matrix_without_recovery_fails():
-    output = ["Warning: singular matrix:  check node x.q1#baseBI",
-              "No. of Data Rows : 3"]
-    assert first_failure(output) == output[0]
-
-
-def test_missing_pivot_recovered_by_gmin_stepping_passes():
-    output = ["Warning: singular matrix:  check nodes x.q1#baseBP and x.q1#collCI",
-              "Note: Starting dynamic gmin stepping",
-              "Warning: spfactor.c, 230, Pivot for step = 2252 not found",
-              "Note: Dynamic gmin stepping completed",
-              "No. of Data Rows : 3"]
-    assert first_failure(output) is None
-
-
-def test_missing_pivot_without_recovery_fails():
-    output = ["Warning: spfactor.c, 230, Pivot for step = 2252 not found",
-              "No. of Data Rows : 3"]
+@pytest.mark.parametrize("warning", STEPPING_WARNINGS)
+def test_warning_without_recovery_fails(warning):
+    output = [warning, "No. of Data Rows : 3"]
     assert first_failure(output) == output[0]
 
 
