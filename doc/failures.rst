@@ -574,3 +574,17 @@ They lower the input noise at the trimmed 8.5 GHz codes at fast by
 0.22 V, where the sink has 0.03 V above its saturation voltage, and the
 75 mV drop puts it in triode. The schematic was left as it was, and the
 NF row stands on the pending list after these two trials.
+
+make crossings was run again on the extracted core, with the reduced tank
+capacitors, the 0.5 um rppd and the new trim rule (doc/crossings.csv).
+Power, settling and power-up hold at every crossing where the loop does
+not ring, and the power-up time falls by 10 to 25% everywhere. The
+crossings that failed on the schematic fail as before, two of them worse.
+ff devices with wcs passives at -40 C and 1.58 V now trim 6.5 GHz 4.33%
+high (2.43% on the schematic), because their code 0 lies at 6.81 GHz.
+ss devices with bcs passives at 85 C and 1.43 V now trim 8.5 GHz 2.19%
+low (0.07%), because their code 31 lies at 8.01 GHz, with S21 of
+12.48 dB and NF 13.16 dB. One crossing fails that passed: tt at -40 C
+trims 7.5 GHz to 17.18 dB of S21 against 17 dB (16.02 dB on the
+schematic). The top Q code at ff devices with wcs passives reaches 0.94
+to 1.10 of threshold at 27 C and 0.90 to 1.11 at -40 C, and still rings.

@@ -116,7 +116,7 @@ stands on the pending list, P1dB is -35.87 dBm at slow against -36 dBm,
 and S21 at 8.5 GHz falls to 13.40 dB in one seed at slow. The design
 failures note, sections 11 to 17 and 20, gives the trials behind these
 figures, and `doc/crossings.csv` holds the crossing runs made on the
-schematic before the layout.
+extracted core.
 
 ## Status
 
@@ -148,9 +148,9 @@ loop-gain spread at the locked corners, so the tails are on iref again
 temperature, the tuning range of each process set at -40 C and 85 C and
 the reach of the top Q code are missed and stand on the pending list. At
 the crossings of process, passives, supply and temperature that `make
-crossings` ran on the schematic, ff devices with wcs passives ring at the
-top Q code, and three other crossings cannot trim every target (design
-failures, section 16). The kick bench on the extracted core still rings
+crossings` ran on the extracted core, ff devices with wcs passives ring
+at the top Q code, and four other crossings cannot trim every target (design
+failures, sections 16 and 20). The kick bench on the extracted core still rings
 at ff devices with wcs passives (0.998 at frequency code 15). Tails that
 track the passives, or hold each stage's gain, were tried on an
 exploration copy and do not hold the top Q code at every crossing
