@@ -10,11 +10,11 @@ pesto-loop design review
 =====================
 
 pesto-loop is an inductorless active recursive bandpass filter for 6.5 to 8.5 GHz in IHP SG13G2.
-The common-base input pair (8 npn13G2 units a side) and the feedback pair (2 units a side, with
-29 ohm of rsil per unit emitter) share the 150 ohm rsil loads R1 at n1. pl_gain is an 8-unit pair
+The common-base input pair (16 npn13G2 units a side) and the feedback pair (4 units a side, with
+86 ohm of rsil per unit emitter) share the 150 ohm rsil loads R1 at n1. pl_gain is an 8-unit pair
 a side with 36 ohm of rppd per unit emitter, on a 6 mA tail and 100 ohm rppd loads R2. The third
 pole of the loop sits at the emitters of the feedback followers (6 units a side), each loaded by a
-MIM capacitor C3. The output followers drive 50 ohm with no series resistor.
+MIM capacitor C3. The output followers (8 units a side) drive 50 ohm with no series resistor.
 
 pl_bias mirrors iref into the gate voltage of every sink and makes the CB and feedback base
 voltages. pl_fdac is one segmented DAC, mirrored to both followers and twice into the feedback
@@ -40,8 +40,8 @@ case threatens, or says that the fault only wastes work.
    "R2", "Moving only the n2 pole with a tracked PMOS reaches 1.21:1 of the 1.71:1 span that the corners need.", "tune_low, tune_high, fc_error_6g5, fc_error_8g5", "The n3 pole moves with the followers' current, which spans 8.7:1.", "tune at every corner and make tune-sweep at tt (5.05 to 8.81 GHz at slow, 5.30 to 9.40 GHz at tt, 5.70 to 10.23 GHz at fast)"
    "R3", "Once each unit's emitter resistance and high injection are counted, T0 tops out near 5.1 at tt and 3.3 at slow.", "s21 rows, bw_7g5, tune_high at slow", "8 CB, 2 degenerated feedback and 4 pl_gain units a side, with T0 budgeted from the VBIC unit.", "loopgain T0 at Q code 15 and the s21 rows of trim"
    "R4", "A PTAT reference over rsil spreads T0 at code 31 from 3.7 at slow to 8.3 at fast.", "kick at fast, bw_7g5 at slow, tune rows", "iref is constant, and the stage gains rest on rsil ratios.", "loopgain T0 over corners, kick and the bw_7g5 row of trim"
-   "R5", "Base and emitter resistance noise of the feedback pair, with pl_gain's noise referred through n1, puts NF at 12.2 to 13.2 dB.", "nf", "Degenerated 2-unit feedback pair on a lower fixed tail, 8 follower units, and the loop gain carried by a degenerated 8-unit pl_gain.", "nf row of trim at every corner (NF 10.8 to 12.0 dB)"
-   "R6", "The feedback pair compresses at -37.8 dBm at the 6.5 GHz code with S21 at 15 dB, and earlier at 17 dB.", "p1db", "29 ohm of rsil per feedback unit emitter, R1 of 150 ohm, no output series resistor and a bandwidth bound in the trim, so the trim runs Q near 6.", "p1db at every corner (P1dB -35.3 to -35.8 dBm worst over the targets)"
+   "R5", "Base and emitter resistance noise of the feedback pair, with pl_gain's noise referred through n1, puts NF at 12.2 to 13.2 dB.", "nf", "Degenerated feedback pair of 4 units a side, whose base resistance is half that of 2 units at the same transconductance, on a lower fixed tail, 8 follower units, and the loop gain carried by a degenerated 8-unit pl_gain (design failures, section 21).", "nf row of trim at every corner (NF 10.33 to 11.65 dB)"
+   "R6", "The feedback pair compresses at -37.8 dBm at the 6.5 GHz code with S21 at 15 dB, and earlier at 17 dB.", "p1db", "86 ohm of rsil per emitter of 4 feedback units, R1 of 150 ohm, 8 output followers a side with no series resistor and a bandwidth bound in the trim, so the trim runs Q near 5.5.", "p1db at every corner (P1dB -33.72 to -35.41 dBm worst over the targets)"
    "R7", "At 38.7 mS of feedback transconductance, 15 dB of S21 needs Q 15 and leaves 0.50 GHz of bandwidth.", "bw_7g5", "The feedback transconductance at the 7.5 GHz code lies between 11 and 29 mS a side.", "bw_7g5 and s21_7g5 rows of trim"
    "R8", "With T0 5% low, S21 read at the target rises and then falls with Q, so the re-centred part lands at 18.6 dB and Q 13.", "s21 rows, bw_7g5", "The Q code is searched on the peak S21 with the frequency code re-centred, alternating until neither changes.", "unit tests of the trim search with a synthetic resonator, and trim"
    "R9", "About 60 ngspice runs per trim over 33 trims, plus model reruns, take about 75 core-minutes.", "wastes work", "Trim searches reuse one ngspice session where the bench allows, and each configuration's time is recorded.", "recorded CI time per configuration"
@@ -83,7 +83,7 @@ named.
    :header: "Case", "Failing case", "Severity", "Fix", "Covered by", "Status"
    :widths: 5, 28, 12, 27, 14, 14
 
-   "R20", "Heavy emitter degeneration for ratio gains needs 0.46 V on R1 and 0.54 V on R2, where 0.19 and 0.28 V fit at slow.", "s21 rows, bw_7g5, trimmed fc rows, kick", "Light degeneration in the load's material: pl_gain has 8 units, 36 ohm of rppd a unit and a 0.35 V load drop. The feedback pair keeps 2 units, because 4 raised the feedback transconductance and with it Q at 15 dB. Tails from ΔVBE references were built and withdrawn, because they widened the spread at the locked corners (design failures, sections 11 and 12).", "loopgain at the locked corners, kick, and make crossings", "open: 0.61 to 0.86 of threshold at Q code 15 over the locked corners; ff devices with wcs passives reach 0.95 to 1.12 and ring, out of reach after three attempts with tracking tails (design failures, sections 16 and 18)"
+   "R20", "Heavy emitter degeneration for ratio gains needs 0.46 V on R1 and 0.54 V on R2, where 0.19 and 0.28 V fit at slow.", "s21 rows, bw_7g5, trimmed fc rows, kick", "Light degeneration in the load's material: pl_gain has 8 units, 36 ohm of rppd a unit and a 0.35 V load drop. The feedback pair first kept 2 units, because 4 at the same degeneration raised the feedback transconductance and with it Q at 15 dB. It now has 4 units with 86 ohm a unit for noise, and 8 output followers a side make up the compression that the higher transconductance at slow cost (design failures, section 21). Tails from ΔVBE references were built and withdrawn, because they widened the spread at the locked corners (design failures, sections 11 and 12).", "loopgain at the locked corners, kick, and make crossings", "open: 0.61 to 0.86 of threshold at Q code 15 over the locked corners; ff devices with wcs passives reach 0.95 to 1.12 and ring, out of reach after three attempts with tracking tails (design failures, sections 16 and 18)"
    "R21", "An interpolating feedback pair's small half carries most of the loop signal and costs about 1.1 dB of gain at -36 dBm.", "p1db", "Not built. The follower-pole scheme stays.", "p1db at every corner", "holds: P1dB -35.3 dBm worst over the targets at tt"
    "R22", "With the output resistor shorted the trim lands at Q near 5, a bandwidth of 1.57 GHz at fast, and S21 at a given Q moves about 2 dB each way over the crossings.", "bw_7g5", "The Q search stops where the bandwidth at 7.5 GHz would pass 1.4 GHz, read by two tones about the swept peak. The CB pair on ΔVBE over rsil was withdrawn with the other ΔVBE tails.", "unit tests of the bounded Q search, the bw_7g5 and s21 rows", "bound built and tested; S21 at the bound still moves over the corners (design failures, sections 11 and 16)"
    "R23", "The crossings need a span of 2.24 to 2.32:1 with R1 in rsil, more than the scheme's 1.78:1.", "wastes work", "None within rsil loads. A blend of iref and ΔVBE over rppd for the followers took code 31 at slow below the tune row, so the reference is iref.", "fc_drift own row and make crossings", "open: fc moves +18% at -40 C and -12% at 85 C, and the temperature crossings miss a target"

@@ -588,3 +588,135 @@ low (0.07%), because their code 31 lies at 8.01 GHz, with S21 of
 trims 7.5 GHz to 17.18 dB of S21 against 17 dB (16.02 dB on the
 schematic). The top Q code at ff devices with wcs passives reaches 0.94
 to 1.10 of threshold at 27 C and 0.90 to 1.11 at -40 C, and still rings.
+
+
+21 Noise figure with margin
+===========================
+
+The NF at the trimmed 8.5 GHz codes at fast was 12.001 dB on the drawn
+core (section 20). A .noise run at those codes (frequency code 21, Q
+code 11, nominal part, extracted core of commit 9c90365) listed every
+device's share of the output noise. It was run by hand with ngspice's
+per-device noise output, outside CI. Table 9 groups the shares.
+
+.. csv-table:: Table 9. Output noise at fast, trimmed 8.5 GHz codes, 2-unit feedback pair
+   :header: "Contributor", "Share"
+   :widths: 60, 14
+
+   "feedback units, base resistance", "21.3%"
+   "feedback units, collector shot noise", "10.9%"
+   "feedback units, emitter resistance", "4.3%"
+   "feedback followers", "12.6%"
+   "R1", "11.9%"
+   "source resistors", "7.7%"
+   "common-base units", "7.5%"
+   "pl_gain pair", "6.7%"
+   "feedback degeneration", "6.6%"
+   "follower mirrors in pl_fdac", "4.5%"
+   "input sinks", "1.7%"
+   "the rest (pl_gain degeneration and loads, feedback base resistors, Q device)", "4.3%"
+
+The base resistance of the four feedback units is the largest single
+term. Grouped by device, the input sinks make 1.7% here, not the 13%
+that section 20 gives. At a fixed feedback transconductance G_fb, the
+resistance and shot noise of a degenerated pair add up to about
+4kT G_fb (1 - G_fb/2gm) and cannot be lowered, but the base resistance
+falls with the number of units. The feedback pair now has 4 units a side
+with 86 ohm of rsil a unit, which keeps G_fb at tt, and the common-base
+array grows to 16 units a side, four times the feedback pair as the
+specification states. Table 10 gives the trials, each a nominal trim on
+the extracted core unless stated. Trials 2 and 3 changed a copy of the
+extracted netlist without the wiring of the added units.
+
+.. csv-table:: Table 10. Noise trials, nominal part
+   :header: "Trial", "NF at fast", "P1dB at slow", "S11 at fast", "Note"
+   :widths: 40, 10, 10, 10, 30
+
+   "1 as drawn (2 feedback, 8 CB units)", "12.00 dB", "-35.87 dBm", "-16.0 dB", ""
+   "2 4 feedback units, 86 ohm a unit, 8 CB units, netlist copy", "11.64 dB", "", "-16.0 dB", ""
+   "3 trial 2 with 16 CB units, netlist copy", "11.56 dB", "-36.03 dBm", "-16.7 dB", "NF 11.11 dB at tt, 10.36 dB at slow"
+   "4 16 CB and 4 feedback units drawn in one row, CN1 8.2 um", "11.95 dB", "", "-13.4 dB", "code 31 at slow 8.42 GHz, below the tune row"
+   "5 trial 4 with CN1 6.3 um", "11.66 dB", "-36.29 dBm", "-13.4 dB", "code 31 at slow 8.95 GHz"
+   "6 8 CB and 4 feedback units drawn, CN1 7.6 um", "11.57 dB", "-36.43 dBm", "-15.8 dB", ""
+   "7 trial 5 with 8 output followers a side", "11.65 dB", "-35.86 dBm", "-13.4 dB", "6.5 GHz at slow stops at Q code 0 with 15.8 dB"
+   "8 trial 7 with the Q DAC's fixed sink at 15.5 LSB", "11.65 dB", "-35.41 dBm", "-13.4 dB", "code 31 at tt and 85 C 7.94 GHz"
+   "9 trial 7 with the fixed sink at 16.5 LSB", "11.66 dB", "-35.01 dBm", "-13.4 dB", "8.5 GHz at slow needs Q code 15 on the nominal part"
+   "10 trial 8 with 95 ohm a feedback unit", "11.51 dB", "", "-13.4 dB", "S21 at 7.5 GHz at fast 16.85 dB at the bandwidth bound"
+   "11 trial 8 with the feedback base resistors doubled", "11.65 dB", "", "-13.4 dB", ""
+   "12 trial 8 with CN1 5.2 um", "11.50 dB", "-35.39 dBm", "-13.5 dB", "kept; code 31 at tt and 85 C 8.19 GHz"
+   "13 trial 8 with 86 ohm of rppd a feedback unit", "11.69 dB", "-34.25 dBm", "-13.4 dB", "code 31 at slow 8.64 GHz, below the tune row"
+   "14 trial 13 with CN1 5.2 um", "11.60 dB", "-34.59 dBm", "-13.5 dB", "S21 at 7.5 GHz at fast 16.84 dB at the bound, 8.5 GHz at slow at Q code 15"
+
+More units change how G_fb follows the corners, and that cost
+compression first. With 2 units, half of each unit's emitter resistance
+was the device's own, which follows the HBT corner, so G_fb was low at
+slow. With 4 units the device's share is a quarter, and G_fb at slow
+rose by about 7% (T0 at frequency code 15 and Q code 15 from 10.07 to
+10.79, loopgain bench). The trim at slow then found 15 dB at a higher Q,
+which cost 0.4 to 0.6 dB of P1dB (trials 3, 5 and 6). More degeneration
+(trial 10) takes the noise further down, but S21 at the bandwidth bound
+at fast then comes within 0.15 dB of 17 dB. Eight output followers a
+side at the same 3 mA raise the gain after the loop by about 0.8 dB at
+no cost in current, so the trim runs a lower Q at every corner. The 6.5
+GHz trim at slow then stopped at Q code 0, and the Q DAC's fixed sink
+went from 14.5 to 15.5 LSB, which lowers the loop gain at every code but
+the top one.
+
+A crossings run of trial 8 (make crossings on the uncommitted work tree,
+whose figures were not kept) showed the tune range
+about 5% lower at 85 C than before, against 1 to 2.5% at -40 C, so that
+tt at 85 C no longer reached 8.5 GHz (code 31 at 7.94 GHz). At tt, code
+31 moves by 1.31 times from 85 C to -40 C with 2 feedback units and by
+1.36 times with 4 units on rsil, because rsil (+3100 ppm/K) now makes
+three quarters of the feedback emitter resistance, and G_fb falls
+further when hot. The same 4 units on rppd (trial 13) move only 1.27
+times, but G_fb then follows rppd's corner, which is high at slow and
+low at fast, so S21 at the 7.5 GHz bandwidth bound at fast comes within
+0.2 dB of 17 dB and the 8.5 GHz trim at slow needs the top Q code
+(trial 14). The degeneration stays in rsil, and CN1 went from 6.3 to
+5.2 um (trial 12), which centres the tune range at tt again: code 31
+reaches 8.19 GHz at tt and 85 C, and code 0 sits at 6.24 GHz at tt and
+-40 C. The smaller CN1 raises n1's impedance at the centre frequency,
+which took NF at fast a further 0.15 dB down. The material of the
+feedback degeneration is a lever for the drift of fc over temperature,
+which stands on the pending list.
+
+The 16 CB units and the 42-unit row double the wiring on the input and
+on n1 (rf_inp 38.7 to 70.9 fF, n1p 36.4 to 67.7 fF inside pl_input),
+which CN1 makes up, and the worst S11 moved from -16.0 to -13.5 dB at
+fast. The 8 CB units of trial 6 kept S11 at
+-15.8 dB, but they break the specification's ratio and gained no
+compression. Doubling the feedback base resistors (trial 11) changed
+nothing.
+
+Table 11 compares the figures of the sign-off run of the whole filter
+before and after the change, both on the extracted core with 10 seeds a
+corner. The first column is the clean-clone run of commit 508fb27, whose
+circuit 9c90365 keeps, and the second a sign-off run of the new circuit
+in the work tree before it was committed.
+
+.. csv-table:: Table 11. Sign-off figures before and after, worst over the targets and seeds
+   :header: "Figure", "2 feedback units", "4 feedback units"
+   :widths: 40, 22, 22
+
+   "NF at tt, slow, fast", "11.50, 10.80, 12.00 dB", "11.10, 10.33, 11.65 dB"
+   "P1dB at slow", "-35.87 dBm", "-35.41 dBm"
+   "S21, least and greatest over the targets", "13.40 to 16.78 dB", "14.30 to 16.67 dB"
+   "S21 at 8.5 GHz at slow", "13.40 dB and up", "14.57 to 15.07 dB"
+   "worst S11 over the band", "-16.0 dB", "-13.4 dB"
+   "bandwidth at 7.5 GHz", "1.27 to 1.37 GHz", "1.34 to 1.42 GHz"
+   "kick at the top Q code", "0.023", "0.019"
+   "least Rollett factor", "40.9", "8.5"
+   "code 0 at fast, code 31 at slow", "5.63, 8.96 GHz", "5.29, 8.92 GHz"
+   "fraction of threshold at Q code 15", "0.58 to 0.85", "0.56 to 0.89"
+   "fc_drift, largest over the corners", "20.5%", "22.1%"
+   "supply power at tt", "29.4 mW", "29.6 mW"
+
+NF now meets 11.7 dB at every locked corner, and compression, S21 at
+8.5 GHz at slow and the kick are better. S11 and the bandwidth at 7.5 GHz
+lost margin, and the drift of fc over temperature grew by about 1.6
+points. The 6.5 GHz trims at slow still end at Q code 0 in most seeds,
+where S21 reaches 16.67 dB in one of them. The 20 added units make every
+simulation of the macro about 12% slower (a nominal trim at tt took 81.6
+against 72.5 s, the power-up bench at slow 551 against 492 s, each alone
+on this machine).

@@ -30,7 +30,7 @@ def main(source, target):
         axes.axhline(level, color="grey", linewidth=0.6, linestyle="--")
     axes.set_xlabel("frequency code (trim_f)")
     axes.set_ylabel("centre frequency (GHz)")
-    axes.set_title("Tune curve at tt, Q code 8 (schematic, make tune-sweep)", fontsize=9)
+    axes.set_title("Tune curve at tt, Q code 8 (extracted core, make tune-sweep)", fontsize=9)
     axes.grid(linewidth=0.3)
     figure.tight_layout()
     figure.savefig(target)

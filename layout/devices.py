@@ -1,12 +1,6 @@
 # ---------------------------------------------------------------------------
 # devices.py: kit device cells of one drawn block, for Magic
 # ---------------------------------------------------------------------------
-#
-# klayout -zz -rd cell=pl_qctl -rd out=build/layout/pl_qctl -r layout/devices.py
-#
-# Reads layout/CELL.devices (name, kit cell, parameters), draws each line
-# as its own flat GDS cell and writes the Metal1, Metal2 and GatPoly shapes
-# of each into devices.tcl, so that the Magic script can wire to them.
 
 import os
 import sys
@@ -81,6 +75,9 @@ def tcl_box(box):
     return "{%.3f %.3f %.3f %.3f}" % (box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000)
 
 
+# Each device becomes its own flat GDS cell, and its bounding box and
+# Metal1, Metal2 and GatPoly shapes go into devices.tcl for the Magic
+# script to wire to.
 def main():
     cell = globals().get("cell") or fail("give -rd cell=NAME")
     out = globals().get("out") or fail("give -rd out=FOLDER")

@@ -1,10 +1,9 @@
 # ---------------------------------------------------------------------------
 # draw.tcl: shared Magic procedures of the drawn blocks
 # ---------------------------------------------------------------------------
-#
-# Coordinates are um. The kit's devices come from layout/devices.py as flat
-# GDS cells, read read-only, so that their layers reach the output intact.
 
+# The kit's devices are read read-only, so that their layers reach the
+# output intact. Coordinates in every script are um.
 proc start {cell} {
     global dev
     set build build/layout/$cell

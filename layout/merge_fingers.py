@@ -2,14 +2,6 @@
 # ---------------------------------------------------------------------------
 # merge_fingers.py: extracted MOS fingers merged by multiplier
 # ---------------------------------------------------------------------------
-#
-# merge_fingers.py EXTRACTED.spice OUT.spice
-#
-# Magic extracts a multi-finger MOS as one device a finger. Fingers with the
-# same model, sizes and nets (drain and source in either order) become one
-# line with m, which the kit's model and its mismatch treat as that many
-# fingers in parallel. Every other line, the wiring capacitors included, is
-# kept as it is.
 
 import sys
 from collections import OrderedDict
@@ -59,7 +51,13 @@ def mos_key(fields):
 
 
 def merge(text):
-    """Netlist text with MOS fingers merged, the finger and device counts."""
+    """Netlist text with MOS fingers merged, the finger and device counts.
+
+    Magic extracts one device a finger. Fingers with the same model, sizes
+    and nets (drain and source in either order) become one line with m,
+    which the kit's model and its mismatch treat as that many fingers in
+    parallel. Every other line, wiring capacitors included, is kept.
+    """
     lines = join_continuations(text)
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise MergeError("no .subckt in the netlist")

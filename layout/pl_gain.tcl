@@ -1,19 +1,15 @@
 # ---------------------------------------------------------------------------
 # pl_gain.tcl: layout of the second gain stage and its followers
 # ---------------------------------------------------------------------------
-#
-# magic -dnull -noconsole -rcfile $MAGICRC layout/pl_gain.tcl
-#
-# The gain pair is one row of ABBA groups about the centre line, with a
-# grounded dummy at each end and each unit's degeneration resistor under
-# its emitter. The followers sit above it, P on the left and N on the
-# right, and the capacitors lie over both rows. The n1 and n2 pairs swap
-# tracks at the centre, so both nets of a pair see the same stubs.
 
 source layout/draw.tcl
 start pl_gain
 
 # ---------------------------------------------------------------- floorplan
+# Gain pair in ABBA groups about the centre with a dummy at each end,
+# followers above it (P left, N right), capacitors over both rows. The n1
+# and n2 pairs swap tracks at the centre, so both nets of a pair see the
+# same stubs.
 
 set pitch    6.3
 set yf       8.0

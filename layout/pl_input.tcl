@@ -1,16 +1,6 @@
 # ---------------------------------------------------------------------------
 # pl_input.tcl: layout of the input and feedback array
 # ---------------------------------------------------------------------------
-#
-# magic -dnull -noconsole -rcfile $MAGICRC layout/pl_input.tcl
-#
-# One row of 22 npn13G2 at a 6.7 um pitch, where the pSD of neighbours
-# abuts. Common-base units A (rf_inp to n1p) and B (rf_inn to n1n) are
-# interleaved about the centre with the feedback units in the middle and
-# a dummy at each end. Collectors rise to the n1 buses, emitters and
-# bases fall to the input, vcb and feedback buses. Straps of one kind all
-# have the same length, whichever bus they tap, and the right half is the
-# mirror image of the left.
 
 source layout/draw.tcl
 start pl_input
@@ -41,9 +31,12 @@ proc tap {via x1 x2 net} {
 }
 
 # ----------------------------------------------------------------- floorplan
+# Common-base units A and B interleaved about the centre, feedback units
+# in the middle, a dummy at each end. At a 6.7 um pitch the pSD of
+# neighbours abuts.
 
 set pitch   6.7
-set row     {D A B B A A B B A FP FN FN FP A B B A A B B A D}
+set row     {D A B B A A B B A A B B A A B B A FP FN FN FP FP FN FN FP A B B A A B B A A B B A A B B A D}
 set width   [expr {[llength $row] * $pitch / 2}]
 
 # collector, base, emitter of each unit kind
@@ -78,7 +71,9 @@ set base_foot      -10.6
 set feedback_foot  -13.4
 
 # device rows
-set degen_y        -22.67
+# The degeneration resistors hang from a fixed top end, so their row
+# follows their length.
+set degen_y        [expr {-15.67 - [lindex $dev(rd,poly) 1 1]}]
 set sink_y         -22.0
 set bias_y         -15.0
 set load_y          13.5
@@ -86,7 +81,9 @@ set cap_y           11.0
 
 # ----------------------------------------------------------------- buses
 
-foreach {net reach} {n1p 64.5 n1n 64.5 rf_inp 64.5 rf_inn 64.5 vcb 64.5 fbp 18.2 fbn 18.2 vfb 18.2 vcc 56.5} {
+set array_reach [expr {$width - 9.2}]
+foreach {net reach} [list n1p $array_reach n1n $array_reach rf_inp $array_reach \
+        rf_inn $array_reach vcb $array_reach fbp 31.6 fbn 31.6 vfb 31.6 vcc 56.5] {
     lassign $bus($net) y1 y2
     pin $net m3 -$reach $y1 $reach $y2
 }
@@ -98,6 +95,8 @@ rect m1 [expr {-$width + 0.6}] 4.2 [expr {$width - 0.6}] 5.0
 pin vss m1 [expr {-$width + 0.6}] -5.0 [expr {$width - 0.6}] -4.2
 
 # ----------------------------------------------------------------- array
+# Straps of one kind have the same length whichever bus they tap, and the
+# right half is the mirror image of the left.
 
 for {set k 0} {$k < [llength $row]} {incr k} {
     set kind [lindex $row $k]
@@ -153,14 +152,16 @@ for {set k 0} {$k < [llength $row]} {incr k} {
     }
 }
 
-# degeneration tail
+# degeneration tail, under the outermost feedback units' resistors
+set feedback_units [llength [lsearch -all $row F*]]
+set tail_reach [expr {($feedback_units - 1) * $pitch / 2 + 1.0}]
 lassign [moved [lindex $dev(rd,m1) 0] 0 $degen_y] p1 p2 p3 p4
-pin ftail m1 -11.05 [expr {$p2 - 0.6}] 11.05 $p4
+pin ftail m1 -$tail_reach [expr {$p2 - 0.6}] $tail_reach $p4
 
 # ----------------------------------------------------------------- feedback bias
 
 # rb lies on its side; the outer end taps its feedback bus, the inner one vfb
-foreach {net x side} {fbp -17.5 1 fbn 13.9 -1} {
+foreach {net x side} {fbp -30.9 1 fbn 27.3 -1} {
     place rb$net rb $x $bias_y 90
     set ends {}
     foreach pad $dev(rb,m1) {
@@ -224,7 +225,7 @@ foreach via {via1 via2 via3 via4} {
 
 # ----------------------------------------------------------------- input sinks
 
-foreach {net x side} {rf_inp -28.0 1 rf_inn 20.66 -1} {
+foreach {net x side} {rf_inp -48.1 1 rf_inn 40.76 -1} {
     set y  $sink_y
     set xm [expr {$x + 3.67}]
     place ms$net ms $x $y
@@ -264,7 +265,7 @@ foreach {net x side} {rf_inp -28.0 1 rf_inn 20.66 -1} {
     rect m2 $g1 -25.4 $g2 [expr {$y + 7.5}]
     rect via1 $g1 [expr {$y + 7.05}] $g2 [expr {$y + 7.5}]
 }
-pin vbn m2 -29.0 -26.0 29.0 -25.4
+pin vbn m2 -49.1 -26.0 49.1 -25.4
 
 finish pl_input
 quit -noprompt

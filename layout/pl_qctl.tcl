@@ -1,13 +1,6 @@
 # ---------------------------------------------------------------------------
 # pl_qctl.tcl: layout of the Q-control PMOS
 # ---------------------------------------------------------------------------
-#
-# magic -dnull -noconsole -rcfile $MAGICRC layout/pl_qctl.tcl
-#
-# One 80-finger thick-oxide PMOS in a row (pitch 0.83 um). Even source and
-# drain strips go to n2p, odd ones to n2n, on two Metal2 buses over the
-# channel, so both sides see the same strip count and wire length. Gates
-# are contacted above the channel, the well tap runs below it.
 
 source layout/draw.tcl
 start pl_qctl
@@ -18,6 +11,8 @@ set gates   80
 set right   66.70
 
 # device
+# Even strips go to n2p and odd ones to n2n, so both sides see the same
+# strip count and wire length.
 place xm1 mq 0 0
 
 # source and drain strips, widened for Via1

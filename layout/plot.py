@@ -1,8 +1,6 @@
 # ---------------------------------------------------------------------------
 # plot.py: PNG picture of a drawn cell
 # ---------------------------------------------------------------------------
-#
-# klayout -zz -rd gds=build/gds/pl_qctl.gds -rd png=doc/pl_qctl_layout.png -r layout/plot.py
 
 import os
 import sys

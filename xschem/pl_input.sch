@@ -31,24 +31,26 @@ C {lab_pin.sym} -300 -50 0 0 {name=l2 lab=n1p}
 C {sg13g2_pr/rsil.sym} -200 -80 0 0 {name=R1N w=2e-6 l=41.8e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 -110 0 0 {name=l3 lab=vcc}
 C {lab_pin.sym} -200 -50 0 0 {name=l4 lab=n1n}
-T {n1 pole near 2x the n2 pole: 8.2 um leaves room for the drawn n1 wiring (56 fF)} -100 -20 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} -300 20 0 0 {name=CN1P w=8.2e-6 l=8.2e-6 model=cap_cmim spiceprefix=X m=1}
+T {n1 pole near 2x the n2 pole: 5.2 um leaves room for the drawn
+n1 wiring of the 16-unit array (about 68 fF a side) and centres
+the tune range at tt} -100 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} -300 20 0 0 {name=CN1P w=5.2e-6 l=5.2e-6 model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} -300 -10 0 0 {name=l5 lab=n1p}
 C {lab_pin.sym} -300 50 0 0 {name=l6 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -200 20 0 0 {name=CN1N w=8.2e-6 l=8.2e-6 model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} -200 20 0 0 {name=CN1N w=5.2e-6 l=5.2e-6 model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} -200 -10 0 0 {name=l7 lab=n1n}
 C {lab_pin.sym} -200 50 0 0 {name=l8 lab=vss}
 
 T {------------------------------------------------------------
-common-base pair, 8 units a side
+common-base pair, 16 units a side
 ------------------------------------------------------------} -420 120 0 0 0.2 0.2 {}
-T {8 units at 0.52 mA: 1/gm + re/8 near 50 ohm} -200 160 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} -300 220 0 0 {name=QCBP[7:0] model=npn13G2 spiceprefix=X Nx=1}
+T {16 units at 0.52 mA, four times the feedback units: 1/gm + re/16 near 50 ohm} -200 160 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} -300 220 0 0 {name=QCBP[15:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -280 190 0 1 {name=l9 lab=n1p}
 C {lab_pin.sym} -320 220 0 0 {name=l10 lab=vcb}
 C {lab_pin.sym} -280 250 0 1 {name=l11 lab=rf_inp}
 C {lab_pin.sym} -280 220 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/npn13G2.sym} -100 220 0 0 {name=QCBN[7:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} -100 220 0 0 {name=QCBN[15:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -80 190 0 1 {name=l13 lab=n1n}
 C {lab_pin.sym} -120 220 0 0 {name=l14 lab=vcb}
 C {lab_pin.sym} -80 250 0 1 {name=l15 lab=rf_inn}
@@ -66,27 +68,28 @@ C {lab_pin.sym} -80 390 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} -80 360 0 1 {name=l24 lab=vss}
 
 T {------------------------------------------------------------
-feedback pair, 2 units a side
+feedback pair, 4 units a side
 ------------------------------------------------------------} 100 -160 0 0 0.2 0.2 {}
 T {collector of the side driven from n3p lands on n1p, so
 the loop is negative at DC and rings near 180 degrees} 300 -120 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 200 -60 0 0 {name=QFP[1:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 200 -60 0 0 {name=QFP[3:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 220 -90 0 1 {name=l25 lab=n1p}
 C {lab_pin.sym} 180 -60 0 0 {name=l26 lab=fbp}
-C {lab_pin.sym} 220 -30 0 1 {name=l27 lab=efp[1:0]}
+C {lab_pin.sym} 220 -30 0 1 {name=l27 lab=efp[3:0]}
 C {lab_pin.sym} 220 -60 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 400 -60 0 0 {name=QFN[1:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 400 -60 0 0 {name=QFN[3:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 420 -90 0 1 {name=l29 lab=n1n}
 C {lab_pin.sym} 380 -60 0 0 {name=l30 lab=fbn}
-C {lab_pin.sym} 420 -30 0 1 {name=l31 lab=efn[1:0]}
+C {lab_pin.sym} 420 -30 0 1 {name=l31 lab=efn[3:0]}
 C {lab_pin.sym} 420 -60 0 1 {name=l32 lab=vss}
-T {29 ohm a unit: G_fb sets S21 at the bandwidth bound,
-and a larger G_fb costs noise and Q} 300 20 0 0 0.15 0.15 {}
-C {sg13g2_pr/rsil.sym} 200 60 0 0 {name=RDP[1:0] w=2e-6 l=7e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 30 0 0 {name=l33 lab=efp[1:0]}
+T {86 ohm a unit keeps G_fb at tt, which sets S21 at the
+bandwidth bound. Four units halve the base resistance,
+the largest noise source at fast} 300 20 0 0 0.15 0.15 {}
+C {sg13g2_pr/rsil.sym} 200 60 0 0 {name=RDP[3:0] w=2e-6 l=23.5e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 30 0 0 {name=l33 lab=efp[3:0]}
 C {lab_pin.sym} 200 90 0 0 {name=l34 lab=ftail}
-C {sg13g2_pr/rsil.sym} 400 60 0 0 {name=RDN[1:0] w=2e-6 l=7e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 30 0 0 {name=l35 lab=efn[1:0]}
+C {sg13g2_pr/rsil.sym} 400 60 0 0 {name=RDN[3:0] w=2e-6 l=23.5e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 30 0 0 {name=l35 lab=efn[3:0]}
 C {lab_pin.sym} 400 90 0 0 {name=l36 lab=ftail}
 T {2 kohm base bias: high against the n3 drive through the 1 pF coupling} 300 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 200 200 0 0 {name=RBP w=0.5e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}

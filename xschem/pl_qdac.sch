@@ -17,12 +17,12 @@ C {ipin.sym} -400 -200 0 0 {name=p7 lab=vbn}
 C {opin.sym} -400 -180 0 1 {name=p8 lab=vq}
 
 T {fixed count} -420 -120 0 0 0.2 0.2 {}
-C {code_shown.sym} -420 -80 0 0 {name=counts only_toplevel=false value=".param sink_cells = 29"}
+C {code_shown.sym} -420 -80 0 0 {name=counts only_toplevel=false value=".param sink_cells = 31"}
 
 T {------------------------------------------------------------
 n2 replica and subtraction
 ------------------------------------------------------------} 0 -320 0 0 0.2 0.2 {}
-T {n2 replica level, 0.25 V below vcc:
+T {n2 replica level, 0.27 V below vcc:
 2.2 kohm carrying twice the sink at every code} 80 -240 0 0 0.15 0.15 {}
 C {sg13g2_pr/rsil.sym} 40 -160 0 0 {name=R1 w=0.5u l=156u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 40 -190 0 0 {name=l1 lab=vcc}
@@ -57,7 +57,8 @@ C {lab_pin.sym} 1140 0 0 1 {name=l18 lab=vcc}
 T {------------------------------------------------------------
 fixed sink and DAC cells
 ------------------------------------------------------------} 0 120 0 0 0.2 0.2 {}
-T {fixed sink, 14.5 LSB} 100 210 0 0 0.15 0.15 {}
+T {fixed sink, 15.5 LSB: code 0 lets the 6.5 GHz trim at slow
+reach 15 dB below the top of its Q range} 100 210 0 0 0.15 0.15 {}
 T {one long device, fingers
 of w=1.2u l=5u as the cells} 100 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 20 300 0 0 {name=MK1 l=5u w='1.2u*sink_cells' ng='sink_cells' m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -93,11 +94,10 @@ C {lab_pin.sym} 1180 520 0 1 {name=l56 lab=vss}
 
 T {code 15 only} 1480 300 0 0 0.2 0.2 {}
 T {shared chain, 4 um a finger} 1480 330 0 0 0.15 0.15 {}
-T {Code 14 leaves one finger in the replica. Code 15 would leave
-minus one, and vq would settle wherever the output resistances
-balance. Extra cells behind all four switches in series pull the
-mirror into triode, so vq rises near vrep and the Q PMOS is off
-at every corner.} 1300 800 0 0 0.15 0.15 {}
+T {Code 14 leaves three fingers in the replica, and code 15 alone
+would leave one. Two extra cells behind all four switches in
+series pull the mirror into triode at code 15, so vq rises near
+vrep and the Q PMOS is off at every corner.} 1300 800 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1420 400 0 0 {name=MC3 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1440 370 0 1 {name=l57 lab=ndac}
 C {lab_pin.sym} 1400 400 0 0 {name=l58 lab=trim_q3}

@@ -18,8 +18,8 @@ Q. A production trim sets both codes per part.
 
 ```
  rf_inp/n --> pl_input ---n1---> pl_gain ---n2-----+----> pl_outbuf --> rf_outp/n
-              CB pair (8 units)  pair (8 units)    |      followers
-              fb pair (2 units)  fb followers --n3-+ (C3, MIM)
+              CB pair (16 units) pair (8 units)    |      followers (8 units)
+              fb pair (4 units)  fb followers --n3-+ (C3, MIM)
                  ^ <-- MIM coupling, crossed ------+
                  | tail             ^ follower sinks   pl_qctl (hv PMOS across n2)
    trim_f --> pl_fdac (4 segments) -+                               ^ vq
@@ -120,11 +120,14 @@ extracted core.
 
 ## Status
 
-This is the second circuit on transistors, revised for dynamic range,
-with pl_input, pl_gain and pl_qctl drawn. pl_gain is an 8-unit pair with
-emitter degeneration and loads in rppd, the followers have 8 units a
-side, the Q device is 400 um wide, the output followers drive 50 ohm with
-no series resistor, and the frequency DAC has four segments. The trim
+This is the second circuit on transistors, revised for dynamic range
+and then for noise, with pl_input, pl_gain and pl_qctl drawn. The
+feedback pair has 4 units a side with 86 ohm of rsil a unit, and the
+common-base pair 16 units a side, four times the feedback pair. pl_gain
+is an 8-unit pair with emitter degeneration and loads in rppd, the
+feedback followers have 8 units a side, the Q device is 400 um wide, the
+output followers (8 units a side) drive 50 ohm with no series resistor,
+and the frequency DAC has four segments. The trim
 stops its Q search where the bandwidth at 7.5 GHz would pass 1.4 GHz and
 ends with a kick transient at its final codes, which fails a part that
 rings. A part that stays below 15 dB at the top Q code takes the
@@ -135,12 +138,14 @@ In the run above the three drawn cells are simulated from their
 extracted netlists and the other four blocks from their schematics. The
 tool prints "on the schematic" for every row of that run, because part
 of the circuit is still schematic. Every binding row of the
-specification that is judged on transistors is met, except two. The NF
-at the trimmed 8.5 GHz codes is 12.001 dB at fast against 12 dB, and the
-model's agreement waits for the model. Both stand on the pending list,
-and the NF is described in the design failures note, section 20. The
-drawn wiring first pulled fc down by 13.6%, so the tank capacitors CN1,
-CN2 and C3 were reduced by the wiring on their nodes.
+specification that is judged on transistors is met. The model's
+agreement waits for the model and stands on the pending list. The NF,
+12.001 dB at fast on the first drawn core, fell below 11.7 dB at every
+locked corner when the feedback pair went from 2 to 4 units a side,
+which halves its base resistance, the largest noise term (design
+failures, section 21). The drawn wiring first pulled fc down by 13.6%,
+so the tank capacitors CN1, CN2 and C3 are reduced by the wiring on
+their nodes.
 
 Loop tails on ΔVBE references were built and measured, and widened the
 loop-gain spread at the locked corners, so the tails are on iref again
@@ -173,9 +178,9 @@ no other start-up is shown.
 
 pl_input, pl_gain and pl_qctl are drawn in Magic from the kit's
 npn13G2 cell and KLayout PCells, each by its own script in `layout/`.
-pl_input is one row of 22 npn13G2 at a 6.7 um pitch, in which the
+pl_input is one row of 42 npn13G2 at a 6.7 um pitch, in which the
 common-base units of the two sides are interleaved about the centre with
-the four feedback units in the middle and a grounded dummy at each end.
+the eight feedback units in the middle and a grounded dummy at each end.
 pl_gain keeps its pair as ABBA groups about the centre with a dummy at
 each end, the followers above it and the capacitors over both rows.
 pl_qctl is one 80-finger thick-oxide PMOS. Each cell has its own
@@ -185,7 +190,7 @@ clean-clone run named under Results, over the corners tt, slow and fast.
 
 | Cell     | Area (um2) | Wiring (fF) | Own row                                     | Limit          | Extracted           |
 |----------|------------|-------------|---------------------------------------------|----------------|---------------------|
-| pl_input | 6751       | 212.6       | differential S11 at 7.5 GHz                 | at most -14 dB | -19.51 to -18.18 dB |
+| pl_input | 16012      | 390.0       | differential S11 at 7.5 GHz                 | at most -14 dB | -15.76 to -14.87 dB |
 | pl_gain  | 4034       | 351.5       | differential gain from n1 to n2 at 7.5 GHz  | 3.5 to 7.0 dB  | 4.15 to 5.86 dB     |
 | pl_qctl  | 628        | 93.6        | differential load on n2, gate at the supply | at most 200 fF | 172.0 to 177.0 fF   |
 
