@@ -639,11 +639,11 @@ extracted netlist without the wiring of the added units.
    "5 trial 4 with CN1 6.3 um", "11.66 dB", "-36.29 dBm", "-13.4 dB", "code 31 at slow 8.95 GHz"
    "6 8 CB and 4 feedback units drawn, CN1 7.6 um", "11.57 dB", "-36.43 dBm", "-15.8 dB", ""
    "7 trial 5 with 8 output followers a side", "11.65 dB", "-35.86 dBm", "-13.4 dB", "6.5 GHz at slow stops at Q code 0 with 15.8 dB"
-   "8 trial 7 with the Q DAC's fixed sink at 15.5 LSB", "11.65 dB", "-35.41 dBm", "-13.4 dB", "code 31 at tt and 85 C 7.94 GHz"
+   "8 trial 7 with the Q DAC's fixed sink at 15.5 LSB", "11.65 dB", "-35.41 dBm", "-13.4 dB", "kept; code 31 at tt and 85 C 7.94 GHz"
    "9 trial 7 with the fixed sink at 16.5 LSB", "11.66 dB", "-35.01 dBm", "-13.4 dB", "8.5 GHz at slow needs Q code 15 on the nominal part"
    "10 trial 8 with 95 ohm a feedback unit", "11.51 dB", "", "-13.4 dB", "S21 at 7.5 GHz at fast 16.85 dB at the bandwidth bound"
    "11 trial 8 with the feedback base resistors doubled", "11.65 dB", "", "-13.4 dB", ""
-   "12 trial 8 with CN1 5.2 um", "11.50 dB", "-35.39 dBm", "-13.5 dB", "kept; code 31 at tt and 85 C 8.19 GHz"
+   "12 trial 8 with CN1 5.2 um", "11.50 dB", "-35.39 dBm", "-13.5 dB", "code 31 at tt and 85 C 8.19 GHz; S21 at 7.5 GHz at fast 17.02 dB in one seed"
    "13 trial 8 with 86 ohm of rppd a feedback unit", "11.69 dB", "-34.25 dBm", "-13.4 dB", "code 31 at slow 8.64 GHz, below the tune row"
    "14 trial 13 with CN1 5.2 um", "11.60 dB", "-34.59 dBm", "-13.5 dB", "S21 at 7.5 GHz at fast 16.84 dB at the bound, 8.5 GHz at slow at Q code 15"
 
@@ -673,17 +673,23 @@ further when hot. The same 4 units on rppd (trial 13) move only 1.27
 times, but G_fb then follows rppd's corner, which is high at slow and
 low at fast, so S21 at the 7.5 GHz bandwidth bound at fast comes within
 0.2 dB of 17 dB and the 8.5 GHz trim at slow needs the top Q code
-(trial 14). The degeneration stays in rsil, and CN1 went from 6.3 to
-5.2 um (trial 12), which centres the tune range at tt again: code 31
-reaches 8.19 GHz at tt and 85 C, and code 0 sits at 6.24 GHz at tt and
--40 C. The smaller CN1 raises n1's impedance at the centre frequency,
-which took NF at fast a further 0.15 dB down. The material of the
-feedback degeneration is a lever for the drift of fc over temperature,
-which stands on the pending list.
+(trial 14). The degeneration stays in rsil.
+
+CN1 at 5.2 um (trial 12) centres the tune range at tt again: code 31
+reaches 8.19 GHz at tt and 85 C, code 0 sits at 6.24 GHz at tt and
+-40 C, and the higher n1 impedance at the centre frequency takes NF at
+fast a further 0.15 dB down. Its clean-clone sign-off run (commit
+214c513) missed the s21_7g5 row at fast, with 17.02 dB in sample 5. The
+higher n1 pole raises S21 at the 7.5 GHz bandwidth bound at fast, where
+the trim must stop at Q code 12, to 16.03 to 17.02 dB over the seeds,
+against 15.36 to 16.32 dB with 6.3 um. CN1 is back at 6.3 um (trial 8),
+so tt at 85 C does not reach 8.5 GHz. The material of the feedback
+degeneration and the n1 pole are the levers for the drift of fc over
+temperature, which stands on the pending list.
 
 The 16 CB units and the 42-unit row double the wiring on the input and
-on n1 (rf_inp 38.7 to 70.9 fF, n1p 36.4 to 67.7 fF inside pl_input),
-which CN1 makes up, and the worst S11 moved from -16.0 to -13.5 dB at
+on n1 (rf_inp 38.7 to 70.9 fF, n1p 36.4 to 68.0 fF inside pl_input),
+which CN1 makes up, and the worst S11 moved from -16.0 to -13.4 dB at
 fast. The 8 CB units of trial 6 kept S11 at
 -15.8 dB, but they break the specification's ratio and gained no
 compression. Doubling the feedback base resistors (trial 11) changed

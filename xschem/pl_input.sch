@@ -31,13 +31,13 @@ C {lab_pin.sym} -300 -50 0 0 {name=l2 lab=n1p}
 C {sg13g2_pr/rsil.sym} -200 -80 0 0 {name=R1N w=2e-6 l=41.8e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 -110 0 0 {name=l3 lab=vcc}
 C {lab_pin.sym} -200 -50 0 0 {name=l4 lab=n1n}
-T {n1 pole near 2x the n2 pole: 5.2 um leaves room for the drawn
-n1 wiring of the 16-unit array (about 68 fF a side) and centres
-the tune range at tt} -100 -20 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} -300 20 0 0 {name=CN1P w=5.2e-6 l=5.2e-6 model=cap_cmim spiceprefix=X m=1}
+T {n1 pole near 2x the n2 pole: 6.3 um leaves room for the drawn
+n1 wiring of the 16-unit array (about 68 fF a side). 5.2 um took
+S21 at the 7.5 GHz bandwidth bound past 17 dB at fast} -100 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} -300 20 0 0 {name=CN1P w=6.3e-6 l=6.3e-6 model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} -300 -10 0 0 {name=l5 lab=n1p}
 C {lab_pin.sym} -300 50 0 0 {name=l6 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -200 20 0 0 {name=CN1N w=5.2e-6 l=5.2e-6 model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} -200 20 0 0 {name=CN1N w=6.3e-6 l=6.3e-6 model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} -200 -10 0 0 {name=l7 lab=n1n}
 C {lab_pin.sym} -200 50 0 0 {name=l8 lab=vss}
 

@@ -190,7 +190,7 @@ clean-clone run named under Results, over the corners tt, slow and fast.
 
 | Cell     | Area (um2) | Wiring (fF) | Own row                                     | Limit          | Extracted           |
 |----------|------------|-------------|---------------------------------------------|----------------|---------------------|
-| pl_input | 16012      | 390.0       | differential S11 at 7.5 GHz                 | at most -14 dB | -15.76 to -14.87 dB |
+| pl_input | 16321      | 390.7       | differential S11 at 7.5 GHz                 | at most -14 dB | -15.73 to -14.85 dB |
 | pl_gain  | 4034       | 351.5       | differential gain from n1 to n2 at 7.5 GHz  | 3.5 to 7.0 dB  | 4.15 to 5.86 dB     |
 | pl_qctl  | 628        | 93.6        | differential load on n2, gate at the supply | at most 200 fF | 172.0 to 177.0 fF   |
 
