@@ -36,8 +36,8 @@ case threatens, or says that the fault only wastes work.
    :header: "Case", "Failing case", "Severity", "Fix", "Covered by"
    :widths: 5, 33, 14, 28, 20
 
-   "R1", "At tt a loop with two RC nodes and almost no device delay acts as a lowpass with Q near 1.5, so S21 peaks below 0 dB.", "bw_7g5, s21 rows, fc_error rows", "A third pole at the MIM-loaded emitters of the feedback followers.", "loopgain at every corner and passband at tt (fc 7.19 GHz at code 16 at tt, and 0.61 to 0.86 of threshold at Q code 15 over the corners)"
-   "R2", "Moving only the n2 pole with a tracked PMOS reaches 1.21:1 of the 1.71:1 span that the corners need.", "tune_low, tune_high, fc_error_6g5, fc_error_8g5", "The n3 pole moves with the followers' current, which spans 8.7:1.", "tune at every corner and make tune-sweep at tt (5.05 to 8.81 GHz at slow, 5.30 to 9.40 GHz at tt, 5.70 to 10.23 GHz at fast)"
+   "R1", "At tt a loop with two RC nodes and almost no device delay acts as a lowpass with Q near 1.5, so S21 peaks below 0 dB.", "bw_7g5, s21 rows, fc_error rows", "A third pole at the MIM-loaded emitters of the feedback followers.", "loopgain at every corner and passband at tt (fc 6.91 GHz at code 16 at tt, and 0.56 to 0.89 of threshold at Q code 15 over the corners)"
+   "R2", "Moving only the n2 pole with a tracked PMOS reaches 1.21:1 of the 1.71:1 span that the corners need.", "tune_low, tune_high, fc_error_6g5, fc_error_8g5", "The n3 pole moves with the followers' current, which spans 8.7:1.", "tune at every corner and make tune-sweep at tt (5.01 to 8.92 GHz at slow, 5.06 to 9.11 GHz at tt, 5.29 to 9.57 GHz at fast)"
    "R3", "Once each unit's emitter resistance and high injection are counted, T0 tops out near 5.1 at tt and 3.3 at slow.", "s21 rows, bw_7g5, tune_high at slow", "8 CB, 2 degenerated feedback and 4 pl_gain units a side, with T0 budgeted from the VBIC unit.", "loopgain T0 at Q code 15 and the s21 rows of trim"
    "R4", "A PTAT reference over rsil spreads T0 at code 31 from 3.7 at slow to 8.3 at fast.", "kick at fast, bw_7g5 at slow, tune rows", "iref is constant, and the stage gains rest on rsil ratios.", "loopgain T0 over corners, kick and the bw_7g5 row of trim"
    "R5", "Base and emitter resistance noise of the feedback pair, with pl_gain's noise referred through n1, puts NF at 12.2 to 13.2 dB.", "nf", "Degenerated feedback pair of 4 units a side, whose base resistance is half that of 2 units at the same transconductance, on a lower fixed tail, 8 follower units, and the loop gain carried by a degenerated 8-unit pl_gain (design failures, section 21).", "nf row of trim at every corner (NF 10.33 to 11.65 dB)"
@@ -48,11 +48,11 @@ case threatens, or says that the fault only wastes work.
    "R10", "The ladder resistor is capped near 59 ohm by its DC drop, so the poles sit 8.7:1 apart and the threshold rises to 24 or more.", "s21 rows, bw_7g5, tune_high, fc_error rows", "Ladders and the split feedback pair are dropped in favour of the follower pole.", "loopgain thresholds at codes 0, 15 and 31"
    "R11", "Each ladder pulls n1 to about 23 ohm at the centre, so the referred noise of pl_gain lifts NF to about 15 dB.", "nf", "Nothing loads n1 at the centre frequency.", "nf row of trim at every corner"
    "R12", "Feedback halves near 1 mA lose 8 to 9% of their fundamental at -36 dBm, which puts P1dB near -39 dBm.", "p1db", "One degenerated feedback pair, and every loop-gain transconductor keeps I_tail/G at or above 140 mV at fast.", "p1db at every corner"
-   "R13", "Code spread times corner spread reaches 1.78:1 against a Q window of 1.61:1.", "kick at fast, bw_7g5 and s21_8g5 at slow", "The product of the two spreads is budgeted within 1.5:1, and no Q reference falls to zero at an end code.", "loopgain at end codes and Q codes 0 and 15, kick and bw_7g5 (0.61 to 0.86 of threshold at Q code 15 over codes and corners)"
+   "R13", "Code spread times corner spread reaches 1.78:1 against a Q window of 1.61:1.", "kick at fast, bw_7g5 and s21_8g5 at slow", "The product of the two spreads is budgeted within 1.5:1, and no Q reference falls to zero at an end code.", "loopgain at end codes and Q codes 0 and 15, kick and bw_7g5 (0.56 to 0.89 of threshold at Q code 15 over codes and corners)"
    "R14", "A model weighted by current, with tables every fourth code, misses the bent bottom of the tune curve by 4.0% at slow.", "model_fc", "The model fits G(I) per corner, with tables at codes 0 to 7 and every second code above.", "model bench and the planted pl_fdac fault, both still to come"
    "R15", "A 50 ohm section at the feedback bases loads n2, so the n2 and n3 poles stay 9:1 apart or more.", "tune rows, fc_error rows, s21 rows, bw_7g5", "The third pole sits at an active node, the followers' emitters.", "loopgain thresholds and tune"
    "R16", "At code 31 at slow a triode PMOS needs W/L near 527, and its own capacitance holds the span to about 1.19:1.", "tune rows, fc_error_6g5, fc_error_8g5", "The poles move through the followers' current, and the PMOS sets only Q.", "tune at every corner and make tune-sweep at tt"
-   "R17", "Scaling pl_gain's current drops its gain from 5.85 to 4.02 across the codes, so the loop gain spreads 2.18:1 at slow.", "kick at fast, bw_7g5 and s21_8g5 at slow", "pl_gain's tail stays at 6 mA, and the code moves only the followers and the feedback tail.", "loopgain spread over codes and corners, kick and bw_7g5 (0.61 to 0.86 of threshold at Q code 15 over codes and corners)"
+   "R17", "Scaling pl_gain's current drops its gain from 5.85 to 4.02 across the codes, so the loop gain spreads 2.18:1 at slow.", "kick at fast, bw_7g5 and s21_8g5 at slow", "pl_gain's tail stays at 6 mA, and the code moves only the followers and the feedback tail.", "loopgain spread over codes and corners, kick and bw_7g5 (0.56 to 0.89 of threshold at Q code 15 over codes and corners)"
    "R18", "A replica at fixed current gives the same vq at every code, so the PMOS drop matched at one end is wrong at the other.", "tune rows, s21 rows, bw_7g5", "No load is held by a replica, and pl_qdac sets the PMOS gate voltage directly.", "passband and tune"
    "R19", "With n1 as a phase pole its impedance falls to about 40 ohm at the centre, and NF reaches 12.9 dB.", "nf", "n1's pole stays at or above the centre frequency, and its impedance is counted in the noise budget.", "nf row of trim at every corner"
 
@@ -66,9 +66,9 @@ taken from the sign-off run that the README records.
    :header: "Case", "Failing case", "Severity", "Fix", "Covered by", "Status"
    :widths: 5, 30, 14, 27, 12, 12
 
-   "S1", "The sign-off corners pair rsil's process spread with temperature so that the two cancel, and a typical part may miss 8.5 GHz at 85 C or 6.5 GHz at -40 C.", "tune_low, tune_high, fc_error_6g5, fc_error_8g5", "Tune and trim are run at -40 C and 85 C on each process set.", "tune at -40 C and 85 C on each process set (own stretch rows)", "holds and is open: code 0 is at 7.90 GHz at fast and -40 C, code 31 at 6.85 GHz at slow and 85 C"
-   "S2", "Raising the followers' current together with C3 holds the n3 pole but leaves their distortion unchanged, so P1dB stays near -43 dBm.", "p1db", "None in the followers, because their distortion follows the pole they set. The fallback of the architecture, section 1, stands if p1db misses.", "p1db at every corner", "holds for the followers, and P1dB is met by moving gain out of the loop: -35.3 to -35.8 dBm"
-   "S3", "A directly driven linear 5-bit DAC makes its largest relative step at code 0, so a 1.8:1 span pushes that step above 3%.", "fc_error rows", "pl_fdac has four segments, selected by trim_f4 and trim_f3, with the least step growing from 1 to 7 unit cells.", "make tune-sweep at tt and the tunesweep bench at every corner", "fixed: the largest step is 2.75 to 2.83%"
+   "S1", "The sign-off corners pair rsil's process spread with temperature so that the two cancel, and a typical part may miss 8.5 GHz at 85 C or 6.5 GHz at -40 C.", "tune_low, tune_high, fc_error_6g5, fc_error_8g5", "Tune and trim are run at -40 C and 85 C on each process set.", "tune at -40 C and 85 C on each process set (own stretch rows)", "holds and is open: code 0 is at 7.52 GHz at fast and -40 C, code 31 at 6.66 GHz at slow and 85 C"
+   "S2", "Raising the followers' current together with C3 holds the n3 pole but leaves their distortion unchanged, so P1dB stays near -43 dBm.", "p1db", "None in the followers, because their distortion follows the pole they set. The fallback of the architecture, section 1, stands if p1db misses.", "p1db at every corner", "holds for the followers, and P1dB is met by moving gain out of the loop: -33.7 to -35.4 dBm"
+   "S3", "A directly driven linear 5-bit DAC makes its largest relative step at code 0, so a 1.8:1 span pushes that step above 3%.", "fc_error rows", "pl_fdac has four segments, selected by trim_f4 and trim_f3, with the least step growing from 1 to 7 unit cells.", "make tune-sweep at tt and the tunesweep bench at every corner", "fixed: the largest step is 2.77 to 2.89%"
    "S4", "The threshold falls and then rises across the codes, so a feedback tail scaled with the followers' current widens the loop-gain spread.", "kick at fast, bw_7g5 and s21 rows at slow", "The tail has a fixed offset of 1.33 mA and rises with the code, and the spread is measured at codes 0, 15 and 31.", "loopgain at codes 0, 15 and 31 at every corner", "fixed: with the tail rising with the code, the spread over codes is 1.2:1 at each corner, within the 1.5:1 budget"
 
 3a Review of the revision after the first circuit
@@ -83,20 +83,19 @@ named.
    :header: "Case", "Failing case", "Severity", "Fix", "Covered by", "Status"
    :widths: 5, 28, 12, 27, 14, 14
 
-   "R20", "Heavy emitter degeneration for ratio gains needs 0.46 V on R1 and 0.54 V on R2, where 0.19 and 0.28 V fit at slow.", "s21 rows, bw_7g5, trimmed fc rows, kick", "Light degeneration in the load's material: pl_gain has 8 units, 36 ohm of rppd a unit and a 0.35 V load drop. The feedback pair first kept 2 units, because 4 at the same degeneration raised the feedback transconductance and with it Q at 15 dB. It now has 4 units with 86 ohm a unit for noise, and 8 output followers a side make up the compression that the higher transconductance at slow cost (design failures, section 21). Tails from ΔVBE references were built and withdrawn, because they widened the spread at the locked corners (design failures, sections 11 and 12).", "loopgain at the locked corners, kick, and make crossings", "open: 0.61 to 0.86 of threshold at Q code 15 over the locked corners; ff devices with wcs passives reach 0.95 to 1.12 and ring, out of reach after three attempts with tracking tails (design failures, sections 16 and 18)"
-   "R21", "An interpolating feedback pair's small half carries most of the loop signal and costs about 1.1 dB of gain at -36 dBm.", "p1db", "Not built. The follower-pole scheme stays.", "p1db at every corner", "holds: P1dB -35.3 dBm worst over the targets at tt"
+   "R20", "Heavy emitter degeneration for ratio gains needs 0.46 V on R1 and 0.54 V on R2, where 0.19 and 0.28 V fit at slow.", "s21 rows, bw_7g5, trimmed fc rows, kick", "Light degeneration in the load's material: pl_gain has 8 units, 36 ohm of rppd a unit and a 0.35 V load drop. The feedback pair first kept 2 units, because 4 at the same degeneration raised the feedback transconductance and with it Q at 15 dB. It now has 4 units with 86 ohm a unit for noise, and 8 output followers a side make up the compression that the higher transconductance at slow cost (design failures, section 21). Tails from ΔVBE references were built and withdrawn, because they widened the spread at the locked corners (design failures, sections 11 and 12).", "loopgain at the locked corners, kick, and make crossings", "open: 0.56 to 0.89 of threshold at Q code 15 over the locked corners; ff devices with wcs passives reach 0.92 to 1.13 and ring, out of reach after three attempts with tracking tails (design failures, sections 16, 18 and 21)"
+   "R21", "An interpolating feedback pair's small half carries most of the loop signal and costs about 1.1 dB of gain at -36 dBm.", "p1db", "Not built. The follower-pole scheme stays.", "p1db at every corner", "holds: P1dB -33.7 dBm worst over the targets at tt"
    "R22", "With the output resistor shorted the trim lands at Q near 5, a bandwidth of 1.57 GHz at fast, and S21 at a given Q moves about 2 dB each way over the crossings.", "bw_7g5", "The Q search stops where the bandwidth at 7.5 GHz would pass 1.4 GHz, read by two tones about the swept peak. The CB pair on ΔVBE over rsil was withdrawn with the other ΔVBE tails.", "unit tests of the bounded Q search, the bw_7g5 and s21 rows", "bound built and tested; S21 at the bound still moves over the corners (design failures, sections 11 and 16)"
-   "R23", "The crossings need a span of 2.24 to 2.32:1 with R1 in rsil, more than the scheme's 1.78:1.", "wastes work", "None within rsil loads. A blend of iref and ΔVBE over rppd for the followers took code 31 at slow below the tune row, so the reference is iref.", "fc_drift own row and make crossings", "open: fc moves +18% at -40 C and -12% at 85 C, and the temperature crossings miss a target"
-   "R24", "A curved tune law cannot keep steps below 3% with one gated segment.", "trimmed fc rows", "Four segments selected by trim_f4 and trim_f3, fitted to the measured curve.", "tune_step own row, tunesweep bench", "fixed: largest step 2.75 to 2.83% over the locked corners"
+   "R23", "The crossings need a span of 2.24 to 2.32:1 with R1 in rsil, more than the scheme's 1.78:1.", "wastes work", "None within rsil loads. A blend of iref and ΔVBE over rppd for the followers took code 31 at slow below the tune row, so the reference is iref.", "fc_drift own row and make crossings", "open: fc moves by up to 22% over temperature after a 27 C trim (fc_drift), and the temperature crossings miss a target"
+   "R24", "A curved tune law cannot keep steps below 3% with one gated segment.", "trimmed fc rows", "Four segments selected by trim_f4 and trim_f3, fitted to the measured curve.", "tune_step own row, tunesweep bench", "fixed: largest step 2.77 to 2.89% over the locked corners"
 
 4 Coverage
 ==========
 
-The measured figures in Tables 1, 2a and 3 are from the sign-off runs of clean clones of commits
-f2b1908 and 950014a on 2026-12-20, which give the same figures on the same circuit (the README
-records the second), and the crossing figures from make crossings. Table 2
-keeps the first circuit's figures. Every cover that
-exists now runs on the schematic, in the sign-off configuration of kind models,
+The measured figures in Tables 1, 2 and 2a are from the sign-off run of a clean clone of commit
+f366f74 on 2026-12-20, which the README records, and the crossing figures from make crossings on
+the same circuit (design failures, section 21). The S4 status keeps the figure of the earlier
+circuit. Every cover runs in the sign-off configuration of kind models,
 at tt, slow and fast unless Table 3 says otherwise. The loop-gain bench breaks the loop at the
 feedback bases with a replica load, and its figures are printed as the project's own stretch rows,
 which gate nothing. Table 3 lists each cover and whether it exists in the first cut.

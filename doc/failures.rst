@@ -698,8 +698,8 @@ nothing.
 Table 11 compares the figures of the sign-off run of the whole filter
 before and after the change, both on the extracted core with 10 seeds a
 corner. The first column is the clean-clone run of commit 508fb27, whose
-circuit 9c90365 keeps, and the second a sign-off run of the new circuit
-in the work tree before it was committed.
+circuit 9c90365 keeps, and the second the clean-clone run of commit
+f366f74.
 
 .. csv-table:: Table 11. Sign-off figures before and after, worst over the targets and seeds
    :header: "Figure", "2 feedback units", "4 feedback units"
@@ -726,3 +726,38 @@ where S21 reaches 16.67 dB in one of them. The 20 added units make every
 simulation of the macro about 12% slower (a nominal trim at tt took 81.6
 against 72.5 s, the power-up bench at slow 551 against 492 s, each alone
 on this machine).
+
+make crossings was run on the kept circuit (the netlists of commit
+f366f74, run on the work tree before it was committed) and
+doc/crossings.csv holds its figures. Table 12 gives the trims at the
+nine crossings against the run of section 20.
+
+.. csv-table:: Table 12. Nominal trims at the crossings, 2 and 4 feedback units
+   :header: "Crossing", "2 feedback units", "4 feedback units"
+   :widths: 26, 37, 37
+
+   "ss, wcs, 85 C, 1.43 V", "7.5 and 8.5 GHz out of range (code 31 6.95 GHz), NF 12.72 dB", "code 31 6.66 GHz, and the trim stops at 7.5 GHz where every Q code is wider than the bound"
+   "ff, bcs, -40 C, 1.58 V", "6.5 GHz out of range, the trim stops", "6.5 GHz 15.7% high (code 0 7.52 GHz), 7.5 GHz at 19.43 dB"
+   "ss devices, bcs passives, 27 C", "all targets, S21 14.35 to 15.66 dB, NF 11.95 dB", "all targets within 0.64%, S21 18.49 dB at 7.5 GHz and 17.13 dB at 8.5 GHz, NF 11.55 dB"
+   "ff devices, wcs passives, 27 C", "all targets, NF 11.09 dB, top Q code rings", "all targets, S21 14.67 to 15.53 dB, NF 10.53 dB, top Q code rings"
+   "ff devices, wcs passives, -40 C, 1.58 V", "6.5 GHz 4.33% high, top Q code rings", "all targets within 0.61%, S21 17.38 dB at 7.5 GHz, top Q code rings"
+   "ss devices, bcs passives, 85 C, 1.43 V", "8.5 GHz 2.19% low at 12.48 dB, NF 13.16 dB", "code 31 7.69 GHz, and the trim stops where an operating point fails at 7.5 GHz"
+   "ff, bcs, 85 C, 1.43 V", "all targets, NF 12.17 dB", "all targets, S21 15.09 to 15.52 dB, NF 11.77 dB"
+   "tt, -40 C", "7.5 GHz at 17.18 dB", "all targets, S21 14.81 to 16.88 dB, NF 9.70 dB"
+   "tt, 85 C", "all targets, NF 12.72 dB", "8.5 GHz 5.86% low at 13.21 dB (code 31 7.94 GHz), NF 12.03 dB"
+
+NF falls by 0.4 to 0.7 dB at every crossing that trims, and at tt and
+85 C it is 12.03 dB. Two crossings that trimmed every target no longer
+do. tt at 85 C does not reach 8.5 GHz, because the tune range at 85 C
+fell by about 5%. ss devices with bcs passives need the top Q code at
+7.5 and 8.5 GHz, where the step from Q code 14 to 15 is now 4.7 dB of
+S21 (13.81 to 18.49 dB), because the Q DAC's fixed sink of 15.5 LSB
+leaves three fingers in the replica at code 14. Two trims stop instead
+of printing their misses. At ss devices with bcs passives, 85 C and
+1.43 V the operating point at frequency code 29 and Q code 12 failed
+twice, the second time in a fresh ngspice, and at ss, wcs, 85 C, 1.43 V
+the 7.5 GHz target lies above code 31 and no Q code brings the
+bandwidth within the bound. The top Q code at ff devices with wcs
+passives reaches 0.92 to 1.09 of threshold at 27 C and 0.92 to 1.13 at
+-40 C and rings as before. Power, settling and power-up hold at every
+crossing where the loop does not ring.

@@ -44,9 +44,9 @@ the DAC switches directly.
 ## Results
 
 The table below is copied from `spec/table.md` of the sign-off run made by
-`.ci/run` on a clean clone of commit 508fb27 on 2026-12-20
-(`signoff run signoff/pesto_loop.toml`, kind models, 613 s on 8 cores;
-the whole of `.ci/run` took 11 min 17 s and 62 CPU-minutes, user plus
+`.ci/run` on a clean clone of commit f366f74 on 2026-12-20
+(`signoff run signoff/pesto_loop.toml`, kind models, 1164 s on 8 cores;
+the whole of `.ci/run` took 20 min 54 s and 113 CPU-minutes, user plus
 system time from `/usr/bin/time`). pl_input, pl_gain and pl_qctl are
 simulated from their extracted netlists, and pl_outbuf, pl_fdac, pl_qdac
 and pl_bias from their schematics with estimated wire loads on the links
@@ -61,62 +61,68 @@ the pending list, and the three drawn cells' own configurations ended
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| centre frequency at frequency code 16 and Q code 8 | at least 6.5, at most 8.5 | 7.208 | GHz | tt | 7.208 | 7.208 | met on the schematic |
-| centre frequency at frequency code 0 and Q code 8 | at most 6.37 | 5.6289 | GHz | fast | 5.1292 | 5.6289 | met on the schematic |
-| centre frequency at frequency code 31 and Q code 8 | at least 8.67 | 8.9575 | GHz | slow | 8.9575 | 10.137 | met on the schematic |
-| trimmed centre frequency against 6.5 GHz | at least -2, at most 2 | -1.2655 | % | fast sample 2 | -1.2655 | 1.0929 | met on the schematic |
-| trimmed centre frequency against 7.5 GHz | at least -2, at most 2 | 0.95432 | % | tt sample 10 | -0.79959 | 0.95432 | met on the schematic |
-| trimmed centre frequency against 8.5 GHz | at least -2, at most 2 | 1.3258 | % | tt sample 7 | -1.3109 | 1.3258 | met on the schematic |
-| S21 at the trimmed centre, 6.5 GHz target | at least 13, at most 17 | 14.533 | dB | fast sample 5 | 14.533 | 15.405 | met on the schematic |
-| S21 at the trimmed centre, 7.5 GHz target | at least 13, at most 17 | 16.78 | dB | fast sample 8 | 14.659 | 16.78 | met on the schematic |
-| S21 at the trimmed centre, 8.5 GHz target | at least 13, at most 17 | 13.403 | dB | slow sample 3 | 13.403 | 15.631 | met on the schematic |
-| -3 dB bandwidth at the trimmed 7.5 GHz codes | at least 0.6, at most 1.5 | 1.372 | GHz | tt | 1.2715 | 1.372 | met on the schematic |
-| worst S11 from 6.5 to 8.5 GHz at each of the three trimmed code pairs | at most -9 | -16.016 | dB | fast | -17.044 | -16.016 | met on the schematic |
-| noise figure from .noise at the trimmed centre, worst of the three targets | at most 12 | 12.001 | dB | fast | 10.804 | 12.001 | missed on the schematic |
-| input 1-dB compression at the trimmed codes, worst of the three targets | at least -36 | -35.866 | dBm | slow | -35.866 | -34.264 | met on the schematic |
-| supply power at the top frequency code, from a transient | at most 45 | 29.386 | mW | tt | 29.386 | 29.386 | met on the schematic |
-| differential ring 15 to 20 ns after a kick over that 1 to 6 ns after, top Q code | at most 0.5 | 0.023012 |  | slow | 0.0037027 | 0.023012 | met on the schematic |
-| least Rollett factor from 1 to 20 GHz at the top Q code | at least 1 | 40.891 |  | tt | 40.891 | 148.66 | met on the schematic |
+| centre frequency at frequency code 16 and Q code 8 | at least 6.5, at most 8.5 | 6.9089 | GHz | tt | 6.9089 | 6.9089 | met on the schematic |
+| centre frequency at frequency code 0 and Q code 8 | at most 6.37 | 5.2947 | GHz | fast | 5.0092 | 5.2947 | met on the schematic |
+| centre frequency at frequency code 31 and Q code 8 | at least 8.67 | 8.9156 | GHz | slow | 8.9156 | 9.569 | met on the schematic |
+| trimmed centre frequency against 6.5 GHz | at least -2, at most 2 | -1.1346 | % | fast sample 8 | -1.1346 | 1.0818 | met on the schematic |
+| trimmed centre frequency against 7.5 GHz | at least -2, at most 2 | 0.98368 | % | fast sample 1 | -0.76238 | 0.98368 | met on the schematic |
+| trimmed centre frequency against 8.5 GHz | at least -2, at most 2 | -1.3838 | % | fast sample 5 | -1.3838 | 0.98039 | met on the schematic |
+| S21 at the trimmed centre, 6.5 GHz target | at least 13, at most 17 | 16.668 | dB | slow sample 5 | 14.515 | 16.668 | met on the schematic |
+| S21 at the trimmed centre, 7.5 GHz target | at least 13, at most 17 | 16.317 | dB | fast sample 9 | 14.71 | 16.317 | met on the schematic |
+| S21 at the trimmed centre, 8.5 GHz target | at least 13, at most 17 | 15.708 | dB | fast sample 4 | 14.302 | 15.708 | met on the schematic |
+| -3 dB bandwidth at the trimmed 7.5 GHz codes | at least 0.6, at most 1.5 | 1.4178 | GHz | tt | 1.3438 | 1.4178 | met on the schematic |
+| worst S11 from 6.5 to 8.5 GHz at each of the three trimmed code pairs | at most -9 | -13.437 | dB | fast | -13.848 | -13.437 | met on the schematic |
+| noise figure from .noise at the trimmed centre, worst of the three targets | at most 12 | 11.647 | dB | fast | 10.334 | 11.647 | met on the schematic |
+| input 1-dB compression at the trimmed codes, worst of the three targets | at least -36 | -35.411 | dBm | slow | -35.411 | -33.722 | met on the schematic |
+| supply power at the top frequency code, from a transient | at most 45 | 29.555 | mW | tt | 29.555 | 29.555 | met on the schematic |
+| differential ring 15 to 20 ns after a kick over that 1 to 6 ns after, top Q code | at most 0.5 | 0.019408 |  | slow | 0.0021647 | 0.019408 | met on the schematic |
+| least Rollett factor from 1 to 20 GHz at the top Q code | at least 1 | 8.4704 |  | tt | 8.4704 | 60.805 | met on the schematic |
 | largest difference of the model's centre frequency from the transistors, across codes | at most 1.5 |  | % |  |  |  | not measured |
-| input third-order intercept at the trimmed 7.5 GHz codes | at least -25 | -31.482 | dBm | slow | -31.482 | -29.819 | missed on the schematic (stretch) |
-| spread of Q after trim at 7.5 GHz, sigma over mean | at most 0.1 | 0.044792 |  | fast, sigma/mean of 10 samples | 0.010858 | 0.044792 | met on the schematic (stretch) |
-| largest fraction of the oscillation threshold at Q code 15, frequency codes 0, 15, 31 | at most 0.95 | 0.84853 |  | tt | 0.75563 | 0.84853 | met on the schematic (stretch) |
-| least fraction of the oscillation threshold at Q code 15, enough for Q 8 | at least 0.74 | 0.58076 |  | slow | 0.58076 | 0.65363 | missed on the schematic (stretch) |
-| spread of that fraction over the frequency codes at Q code 15 | at most 1.5 | 1.3148 |  | fast | 1.2982 | 1.3148 | met on the schematic (stretch) |
-| loop gain T0 at frequency code 0, Q code 0 | no limit | 3.6264 |  | tt | 3.3564 | 5.3988 | measured on the schematic (stretch) |
-| oscillation threshold at frequency code 0, Q code 0 | no limit | 13.065 |  | tt | 12.784 | 13.59 | measured on the schematic (stretch) |
-| 180-degree frequency of the loop at frequency code 0, Q code 0 | no limit | 8.4636 | GHz | tt | 7.2296 | 9.1063 | measured on the schematic (stretch) |
-| loop gain T0 at frequency code 15, Q code 0 | no limit | 4.2639 |  | tt | 4.0439 | 6.1378 | measured on the schematic (stretch) |
-| oscillation threshold at frequency code 15, Q code 0 | no limit | 9.8243 |  | tt | 9.8243 | 10.844 | measured on the schematic (stretch) |
-| 180-degree frequency of the loop at frequency code 15, Q code 0 | no limit | 9.5316 | GHz | tt | 8.3927 | 10.275 | measured on the schematic (stretch) |
-| loop gain T0 at frequency code 31, Q code 0 | no limit | 5.1314 |  | tt | 5.0852 | 6.933 | measured on the schematic (stretch) |
-| oscillation threshold at frequency code 31, Q code 0 | no limit | 11.213 |  | tt | 11.203 | 12.933 | measured on the schematic (stretch) |
-| 180-degree frequency of the loop at frequency code 31, Q code 0 | no limit | 12.788 | GHz | tt | 11.453 | 13.712 | measured on the schematic (stretch) |
-| loop gain T0 at frequency code 0, Q code 15 | no limit | 9.4145 |  | tt | 8.4795 | 9.4145 | measured on the schematic (stretch) |
-| oscillation threshold at frequency code 0, Q code 15 | no limit | 14.403 |  | tt | 13.593 | 15.185 | measured on the schematic (stretch) |
-| 180-degree frequency of the loop at frequency code 0, Q code 15 | no limit | 6.4228 | GHz | tt | 6.3722 | 6.9452 | measured on the schematic (stretch) |
-| loop gain T0 at frequency code 15, Q code 15 | no limit | 11.175 |  | tt | 10.071 | 11.175 | measured on the schematic (stretch) |
-| oscillation threshold at frequency code 15, Q code 15 | no limit | 13.17 |  | tt | 12.533 | 13.329 | measured on the schematic (stretch) |
-| 180-degree frequency of the loop at frequency code 15, Q code 15 | no limit | 7.7253 | GHz | tt | 7.6395 | 8.329 | measured on the schematic (stretch) |
-| loop gain T0 at frequency code 31, Q code 15 | no limit | 14.024 |  | tt | 11.539 | 14.024 | measured on the schematic (stretch) |
-| oscillation threshold at frequency code 31, Q code 15 | no limit | 17.553 |  | tt | 16.555 | 17.553 | measured on the schematic (stretch) |
-| 180-degree frequency of the loop at frequency code 31, Q code 15 | no limit | 10.647 | GHz | tt | 10.549 | 11.428 | measured on the schematic (stretch) |
-| largest step of the centre frequency between neighbouring codes, Q code 8 | at most 3 | 2.9256 | % | fast | 2.7069 | 2.9256 | met on the schematic (stretch) |
-| time for supply current and Q gate to settle after the trim pins rise | at most 300 | 104.48 | ns | tt | 52.81 | 104.48 | met on the schematic (stretch) |
-| centre frequency at code 0 of each process set at -40 C and 85 C | at most 6.37 | 7.829 | GHz | fast temp=-40 | 3.8793 | 7.829 | missed on the schematic (stretch) |
-| centre frequency at code 31 of each process set at -40 C and 85 C | at least 8.67 | 6.9492 | GHz | slow temp=85 | 6.9492 | 13.646 | missed on the schematic (stretch) |
-| largest move of fc at -40 C and 85 C from its value at 27 C, frequency codes 0, 16, 31, Q code 8 | at most 2 | 20.511 | % | fast | 16.862 | 20.511 | missed on the schematic (stretch) |
-| move of fc from 1.43 V to 1.58 V at 27 C, frequency code 16, Q code 8 | no limit | 4.8185 | % | tt | 4.7637 | 4.8409 | measured on the schematic (stretch) |
-| ring after the trim's own kick at its final codes, worst of the three targets | at most 0.5 | 0.0070289 |  | fast | 0.0027508 | 0.0070289 | met on the schematic (stretch) |
-| time after a 100 ns vcc ramp for supply current and Q gate to settle, frequency and Q codes 15 | at most 300 | 59.77 | ns | slow | 56.221 | 59.77 | met on the schematic |
-| ring 15 to 20 ns after a kick at the end of the power-up run over that 1 to 6 ns after | at most 0.5 | 0.0025484 |  | slow | 0.0018695 | 0.0025484 | met on the schematic |
+| input third-order intercept at the trimmed 7.5 GHz codes | at least -25 | -30.436 | dBm | slow | -30.436 | -28.924 | missed on the schematic (stretch) |
+| spread of Q after trim at 7.5 GHz, sigma over mean | at most 0.1 | 0.043892 |  | tt, sigma/mean of 10 samples | 0.016873 | 0.043892 | met on the schematic (stretch) |
+| largest fraction of the oscillation threshold at Q code 15, frequency codes 0, 15, 31 | at most 0.95 | 0.88559 |  | tt | 0.74867 | 0.88559 | met on the schematic (stretch) |
+| least fraction of the oscillation threshold at Q code 15, enough for Q 8 | at least 0.74 | 0.55793 |  | slow | 0.55793 | 0.68362 | missed on the schematic (stretch) |
+| spread of that fraction over the frequency codes at Q code 15 | at most 1.5 | 1.3419 |  | slow | 1.2954 | 1.3419 | met on the schematic (stretch) |
+| loop gain T0 at frequency code 0, Q code 0 | no limit | 3.5109 |  | tt | 3.0701 | 5.5947 | measured on the schematic (stretch) |
+| oscillation threshold at frequency code 0, Q code 0 | no limit | 13.042 |  | tt | 12.808 | 13.405 | measured on the schematic (stretch) |
+| 180-degree frequency of the loop at frequency code 0, Q code 0 | no limit | 8.1528 | GHz | tt | 6.9148 | 8.8329 | measured on the schematic (stretch) |
+| loop gain T0 at frequency code 15, Q code 0 | no limit | 4.1293 |  | tt | 3.688 | 6.3892 | measured on the schematic (stretch) |
+| oscillation threshold at frequency code 15, Q code 0 | no limit | 9.7104 |  | tt | 9.7104 | 10.604 | measured on the schematic (stretch) |
+| 180-degree frequency of the loop at frequency code 15, Q code 0 | no limit | 9.1879 | GHz | tt | 8.0356 | 9.961 | measured on the schematic (stretch) |
+| loop gain T0 at frequency code 31, Q code 0 | no limit | 4.9752 |  | tt | 4.6082 | 7.2911 | measured on the schematic (stretch) |
+| oscillation threshold at frequency code 31, Q code 0 | no limit | 11.003 |  | tt | 10.957 | 12.587 | measured on the schematic (stretch) |
+| 180-degree frequency of the loop at frequency code 31, Q code 0 | no limit | 12.373 | GHz | tt | 11.012 | 13.335 | measured on the schematic (stretch) |
+| loop gain T0 at frequency code 0, Q code 15 | no limit | 9.5771 |  | tt | 7.9405 | 9.5771 | measured on the schematic (stretch) |
+| oscillation threshold at frequency code 0, Q code 15 | no limit | 14.009 |  | tt | 13.144 | 14.232 | measured on the schematic (stretch) |
+| 180-degree frequency of the loop at frequency code 0, Q code 15 | no limit | 6.0291 | GHz | tt | 6.0291 | 6.4819 | measured on the schematic (stretch) |
+| loop gain T0 at frequency code 15, Q code 15 | no limit | 11.365 |  | tt | 9.0557 | 11.365 | measured on the schematic (stretch) |
+| oscillation threshold at frequency code 15, Q code 15 | no limit | 12.833 |  | tt | 12.096 | 12.833 | measured on the schematic (stretch) |
+| 180-degree frequency of the loop at frequency code 15, Q code 15 | no limit | 7.2839 | GHz | tt | 7.2839 | 7.8139 | measured on the schematic (stretch) |
+| loop gain T0 at frequency code 31, Q code 15 | no limit | 14.259 |  | tt | 10.302 | 14.259 | measured on the schematic (stretch) |
+| oscillation threshold at frequency code 31, Q code 15 | no limit | 17.183 |  | tt | 15.02 | 17.183 | measured on the schematic (stretch) |
+| 180-degree frequency of the loop at frequency code 31, Q code 15 | no limit | 10.103 | GHz | tt | 10.103 | 10.796 | measured on the schematic (stretch) |
+| largest step of the centre frequency between neighbouring codes, Q code 8 | at most 3 | 2.8873 | % | fast | 2.7679 | 2.8873 | met on the schematic (stretch) |
+| time for supply current and Q gate to settle after the trim pins rise | at most 300 | 139.88 | ns | fast | 42.43 | 139.88 | met on the schematic (stretch) |
+| centre frequency at code 0 of each process set at -40 C and 85 C | at most 6.37 | 7.5211 | GHz | fast temp=-40 | 3.6892 | 7.5211 | missed on the schematic (stretch) |
+| centre frequency at code 31 of each process set at -40 C and 85 C | at least 8.67 | 6.6634 | GHz | slow temp=85 | 6.6634 | 13.287 | missed on the schematic (stretch) |
+| largest move of fc at -40 C and 85 C from its value at 27 C, frequency codes 0, 16, 31, Q code 8 | at most 2 | 22.134 | % | fast | 18.753 | 22.134 | missed on the schematic (stretch) |
+| move of fc from 1.43 V to 1.58 V at 27 C, frequency code 16, Q code 8 | no limit | 4.819 | % | tt | 4.7131 | 4.819 | measured on the schematic (stretch) |
+| ring after the trim's own kick at its final codes, worst of the three targets | at most 0.5 | 0.0072705 |  | fast | 0.0025678 | 0.0072705 | met on the schematic (stretch) |
+| time after a 100 ns vcc ramp for supply current and Q gate to settle, frequency and Q codes 15 | at most 300 | 102.49 | ns | fast | 50.995 | 102.49 | met on the schematic |
+| ring 15 to 20 ns after a kick at the end of the power-up run over that 1 to 6 ns after | at most 0.5 | 0.0027368 |  | slow | 0.0014571 | 0.0027368 | met on the schematic |
 
-Three margins are thin. The NF is 12.001 dB at fast against 12 dB and
-stands on the pending list, P1dB is -35.87 dBm at slow against -36 dBm,
-and S21 at 8.5 GHz falls to 13.40 dB in one seed at slow. The design
-failures note, sections 11 to 17 and 20, gives the trials behind these
+The thinnest margins are S21 at the trimmed 7.5 GHz codes at fast, where
+the bandwidth bound holds the trim at a Q code that gives up to
+16.32 dB, the bandwidth at 7.5 GHz at tt (1.42 GHz against 1.5 GHz) and
+P1dB at slow (-35.41 dBm against -36 dBm). The 6.5 GHz trims at slow end
+at Q code 0 in most seeds, with S21 up to 16.67 dB. The design failures
+note, sections 11 to 17, 20 and 21, gives the trials behind these
 figures, and `doc/crossings.csv` holds the crossing runs made on the
-extracted core.
+extracted core. The run takes about 1.8 times the CPU time of earlier
+records. The 28 npn13G2 units that this circuit adds make every
+simulation about 12% slower, measured alone on this machine, and the
+rest of the difference was not traced. The whole run stands above the
+100 CPU-minutes budgeted for CI.
 
 ## Status
 
@@ -154,8 +160,8 @@ temperature, the tuning range of each process set at -40 C and 85 C and
 the reach of the top Q code are missed and stand on the pending list. At
 the crossings of process, passives, supply and temperature that `make
 crossings` ran on the extracted core, ff devices with wcs passives ring
-at the top Q code, and four other crossings cannot trim every target (design
-failures, sections 16 and 20). The kick bench on the extracted core still rings
+at the top Q code, and six other crossings cannot trim every target (design
+failures, sections 16, 20 and 21). The kick bench on the extracted core still rings
 at ff devices with wcs passives (0.998 at frequency code 15). Tails that
 track the passives, or hold each stage's gain, were tried on an
 exploration copy and do not hold the top Q code at every crossing
@@ -167,9 +173,9 @@ swapped cross-coupling in pl_core is caught by the passband row, and the
 planted feedback unit on the wrong side of the pl_input layout is caught
 by LVS.
 
-A code change settles within about 130 ns (settle bench), so a tester
+A code change settles within about 140 ns (settle bench), so a tester
 waits at least that long before it measures. After a 100 ns vcc ramp from
-0 V with iref present the macro settles within about 60 ns at slow and
+0 V with iref present the macro settles within about 100 ns at slow and
 fast, and a kick at the top codes then decays (powerup bench, own gating
 rows powerup and powerup_ring). pesto_loop has no self-biased block, so
 no other start-up is shown.
