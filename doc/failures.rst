@@ -626,7 +626,9 @@ with 86 ohm of rsil a unit, which keeps G_fb at tt, and the common-base
 array grows to 16 units a side, four times the feedback pair as the
 specification states. Table 10 gives the trials, each a nominal trim on
 the extracted core unless stated. Trials 2 and 3 changed a copy of the
-extracted netlist without the wiring of the added units.
+extracted netlist without the wiring of the added units, and trials 9
+to 14 changed device sizes in a copy of trial 8's extracted netlist
+without redrawing them. Trial 12 was then drawn and signed off (below).
 
 .. csv-table:: Table 10. Noise trials, nominal part
    :header: "Trial", "NF at fast", "P1dB at slow", "S11 at fast", "Note"
@@ -662,9 +664,9 @@ GHz trim at slow then stopped at Q code 0, and the Q DAC's fixed sink
 went from 14.5 to 15.5 LSB, which lowers the loop gain at every code but
 the top one.
 
-A crossings run of trial 8 (make crossings on the uncommitted work tree,
-whose figures were not kept) showed the tune range
-about 5% lower at 85 C than before, against 1 to 2.5% at -40 C, so that
+The crossings run of trial 8 (make crossings, Table 12 below) showed
+the tune range about 5% lower at 85 C than before, against 1 to 2.5% at
+-40 C, so that
 tt at 85 C no longer reached 8.5 GHz (code 31 at 7.94 GHz). At tt, code
 31 moves by 1.31 times from 85 C to -40 C with 2 feedback units and by
 1.36 times with 4 units on rsil, because rsil (+3100 ppm/K) now makes
@@ -690,9 +692,8 @@ temperature, which stands on the pending list.
 The 16 CB units and the 42-unit row double the wiring on the input and
 on n1 (rf_inp 38.7 to 70.9 fF, n1p 36.4 to 68.0 fF inside pl_input),
 which CN1 makes up, and the worst S11 moved from -16.0 to -13.4 dB at
-fast. The 8 CB units of trial 6 kept S11 at
--15.8 dB, but they break the specification's ratio and gained no
-compression. Doubling the feedback base resistors (trial 11) changed
+fast. The 8 CB units of trial 6 kept S11 at -15.8 dB, but they break the
+specification's ratio and gained no compression. Doubling the feedback base resistors (trial 11) changed
 nothing.
 
 Table 11 compares the figures of the sign-off run of the whole filter
