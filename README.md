@@ -57,7 +57,9 @@ Rollett and model rows are stretch rows, the specification's and the
 project's own, which gate nothing, except the project's own power-up rows
 at the end, which gate. The run ended `SIGNOFF OPEN`, with the misses on
 the pending list, and the three drawn cells' own configurations ended
-`SIGNOFF PASS`.
+`SIGNOFF PASS`. A second clean-clone run, of commit 7bc56c0, which
+changes only documents after f366f74, gave the same table in 20 min 22 s
+and 111 CPU-minutes.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
