@@ -57,8 +57,8 @@ C {lab_pin.sym} 1140 0 0 1 {name=l18 lab=vcc}
 T {------------------------------------------------------------
 fixed sink and DAC cells
 ------------------------------------------------------------} 0 120 0 0 0.2 0.2 {}
-T {fixed sink, 15.5 LSB: code 0 lets the 6.5 GHz trim at slow
-reach 15 dB below the top of its Q range} 100 210 0 0 0.15 0.15 {}
+T {fixed sink, 15.5 LSB: lowers the loop gain at code 0,
+where most 6.5 GHz trims at slow still stop} 100 210 0 0 0.15 0.15 {}
 T {one long device, fingers
 of w=1.2u l=5u as the cells} 100 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 20 300 0 0 {name=MK1 l=5u w='1.2u*sink_cells' ng='sink_cells' m=1 model=sg13_lv_nmos spiceprefix=X}
