@@ -15,13 +15,13 @@ xinput   vcc 0 rf_inp rf_inn n1p n1n drivep driven vcb vfb vbn itail pl_input
 xgain    vcc 0 n1p n1n n2p n2n ifp ifn fbp fbn vbn pl_gain
 xqctl    vq n2p n2n vcc pl_qctl
 xoutbuf  vcc 0 n2p n2n rf_outp rf_outn vbn pl_outbuf
-xfdac    vcc 0 trim_f4 trim_f3 trim_f2 trim_f1 trim_f0 vbn ifp ifn itail pl_fdac
+xfdac    vcc 0 trim_f4 trim_f3 trim_f2 trim_f1 trim_f0 vbn n2p n2n ifp ifn itail pl_fdac
 xqdac    vcc 0 trim_q3 trim_q2 trim_q1 trim_q0 vbn vq pl_qdac
 xbias    vcc 0 iref vbn vcb vfb pl_bias
 
 * replica load with its own tail
 xreplica vcc 0 rep_inp rep_inn rep_n1p rep_n1n fbp fbn vcb vfb vbn rep_tail pl_input
-xrepdac  vcc 0 trim_f4 trim_f3 trim_f2 trim_f1 trim_f0 vbn rep_if rep_if rep_tail pl_fdac
+xrepdac  vcc 0 trim_f4 trim_f3 trim_f2 trim_f1 trim_f0 vbn n2p n2n rep_if rep_if rep_tail pl_fdac
 vrepif   rep_if 0 0.45
 rrepp    rep_inp rep_bp 50
 rrepn    rep_inn rep_bn 50

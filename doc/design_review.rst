@@ -13,13 +13,15 @@ pesto-loop is an inductorless active recursive bandpass filter for 6.5 to 8.5 GH
 The common-base input pair (16 npn13G2 units a side) and the feedback pair (4 units a side, with
 86 ohm of rsil per unit emitter) share the 150 ohm rsil loads R1 at n1. pl_gain is an 8-unit pair
 a side with 36 ohm of rppd per unit emitter, on a 6 mA tail and 100 ohm rppd loads R2. The third
-pole of the loop sits at the emitters of the feedback followers (6 units a side), each loaded by a
+pole of the loop sits at the emitters of the feedback followers (8 units a side), each loaded by a
 MIM capacitor C3. The output followers (8 units a side) drive 50 ohm with no series resistor.
 
 pl_bias mirrors iref into the gate voltage of every sink and makes the CB and feedback base
-voltages. pl_fdac is one segmented DAC, mirrored to both followers and twice into the feedback
-tail on top of a fixed 0.9 mA, with four segments selected by trim_f4 and trim_f3. pl_qdac sets the gate of the Q device (one sg13_hv_pmos of w=400u l=0.45u
-across n2).
+voltages. pl_fdac is one segmented DAC with eight segments selected by trim_f4, trim_f3 and
+trim_f2. Half its current goes to each follower sink and twice that into the feedback tail, on top
+of a fixed tail near 1 mA under a cascode. The follower mirror's reference sits at the n3 level
+through a replica follower unit, so the follower current does not follow the supply. pl_qdac sets
+the gate of the Q device (one sg13_hv_pmos of w=400u l=0.45u across n2).
 
 The plan was reviewed against the specification before any circuit work, by reading and by hand
 calculation with the kit's model cards, and again after each revision. Every finding came with a
@@ -89,6 +91,24 @@ named.
    "R23", "The crossings need a span of 2.24 to 2.32:1 with R1 in rsil, more than the scheme's 1.78:1.", "wastes work", "None within rsil loads. A blend of iref and ΔVBE over rppd for the followers took code 31 at slow below the tune row, so the reference is iref.", "fc_drift own row and make crossings", "open: fc moves by up to 22% over temperature after a 27 C trim (fc_drift), and the temperature crossings miss a target"
    "R24", "A curved tune law cannot keep steps below 3% with one gated segment.", "trimmed fc rows", "Four segments selected by trim_f4 and trim_f3, fitted to the measured curve.", "tune_step own row, tunesweep bench", "fixed: largest step 2.77 to 2.89% over the locked corners"
 
+3b Review of the revision for the operating range
+=================================================
+
+Section 10 of the architecture was reviewed by reading and hand calculation against the drawn
+core's figures (R25 to R29). Table 2b gives each case with its state after the supply-flat tuning
+current and the eight-segment DAC (design failures, section 22). R25 and R26 wait for the issue that
+holds fc over temperature.
+
+.. csv-table:: Table 2b. Findings on the revision for the operating range
+   :header: "Case", "Failing case", "Severity", "Fix", "Covered by", "Status"
+   :widths: 5, 28, 12, 27, 14, 14
+
+   "R25", "fc follows the DAC current only to a power of 0.21 to 0.29, so a current proportional to absolute temperature moves fc by 5 to 7% of the 16 to 19% it drifts.", "fc_drift and every coverage figure that rests on it", "The reference becomes proportional to absolute temperature only for the n3 share, and n1's rsil pole is held at n1 (varactor share of CN1, or an rhigh share of R1).", "drift bench at every locked corner, make crossings", "still to come: waits for the temperature issue; fc_drift reads 21.5 to 23.1% (drift bench, section 22's working tree)"
+   "R26", "The span needed at the crossings was computed from ratios at 85 C alone; at -40 C even a flat fc needs 2.07:1, and 2.27 to 2.6:1 with the residual drift.", "crossing coverage, power margin", "The reference's value at 27 C is ratioed to iref, and the span follows from the measured residual drift.", "tune rows at slow and fast, tune_low_temps and tune_high_temps, make crossings", "partly: the span is 2.18:1 at tt (case_span); the reference and the residual drift wait for the temperature issue"
+   "R27", "Four segments cap the 5-bit law near 2.05:1 with steps below 3%.", "trimmed fc rows through the step", "trim_f2 gates segments as well: eight segments with their own trim_f0 and trim_f1 weights, in quarter cells.", "tunesweep bench (tune_step own row) at every locked corner, trimmed fc rows", "fixed in form: largest steps 2.86% at tt, 2.68% at slow and 2.93% at fast; the span reaches 2.18:1, not the 2.2:1 aimed at, because the fast curve is steeper at the top (case_span)"
+   "R28", "Growing the followers grows the feedback tail and its noise.", "nf at fast, p1db at slow", "The followers and C3 stay as they are, and the tail mirror keeps twice the follower current.", "nf row at every corner, p1db at slow", "holds: 8 follower units a side and C3 unchanged; NF 10.28 to 11.57 dB over the locked corners"
+   "R29", "The range reaches 8.5 GHz at hot ss, but the loop gain does not.", "S21 at the crossing targets", "A larger feedback tail in the top segment, bounded by the kick at code 31.", "netlist copies at the top code and Q code 15 (design failures, section 22, Table 17), make crossings", "measured, not built: with the tail as it is, code 31 at Q code 15 reaches 16.25 dB at ss devices with bcs passives, 85 C, 1.43 V, and 11.24 dB at 6.80 GHz at ss with wcs passives, where a larger tail lowers S21"
+
 4 Coverage
 ==========
 
@@ -128,6 +148,7 @@ which gate nothing. Table 3 lists each cover and whether it exists in the first 
    "powerup, vcc ramp from 0 V with iref present, settling of supply current and Q gate, then a kick at the top codes", "slow, fast", "exists"
    "trim's own kick at the final codes", "tt, slow, fast", "exists"
    "make crossings, benches at the crossings of process, passives, supply and temperature", "nine crossings", "exists, not part of CI"
+   "unit tests of the pl_fdac schematic generator (law, groups, committed schematic)", "no corner", "exists"
 
 pl_input, pl_gain and pl_qctl are simulated from their extracted netlists in every bench, and the
 other blocks from their schematics.

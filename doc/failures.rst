@@ -762,3 +762,205 @@ bandwidth within the bound. The top Q code at ff devices with wcs
 passives reaches 0.92 to 1.09 of threshold at 27 C and 0.92 to 1.13 at
 -40 C and rings as before. Power, settling and power-up hold at every
 crossing where the loop does not ring.
+
+22 Supply-flat tuning current and a wider span
+==============================================
+
+At a fixed code fc moved +4.8% from 1.43 to 1.58 V at every locked
+corner, and the span at tt was 1.80:1 (5.06 to 9.11 GHz, four
+segments). This section covers C8 and C9 of the architecture's revision
+for the operating range.
+
+Where the supply moved fc
+-------------------------
+
+Copies of the tunesweep bench's netlist at tt, frequency code 16, with
+ideal current sources in place of groups of sinks, measured the move of
+fc from 1.43 to 1.58 V. They were run by hand outside CI, at tt only
+(Table 13).
+
+.. csv-table:: Table 13. Move of fc from 1.43 to 1.58 V at code 16, tt, netlist copies
+   :header: "Sinks replaced by ideal sources", "Move of fc"
+   :widths: 60, 14
+
+   "none (the drawn core with the four-segment DAC)", "+4.82%"
+   "the two follower sinks", "+2.30%"
+   "the follower sinks and the feedback tail", "+1.08%"
+   "none, after the kept C8 circuit below, fixed tail ideal", "+1.52%"
+   "the same, and pl_gain's tail as well", "+0.47%"
+   "the same, and the input sinks instead of pl_gain's tail", "+1.61%"
+
+Every sink whose drain rides on vcc adds to the move: the follower
+sinks about 2.5 points, the feedback tail about 1.2 points, and of the
+rest nearly all is pl_gain's tail (about 1 point), whose drain at the
+emitters of pl_gain's pair follows vcc as well. pl_gain is drawn, and
+its tail was left as it is.
+
+Trials for C8
+-------------
+
+Table 14 gives the trials, each on a netlist copy at the corner named,
+frequency code 16 unless stated. The follower sinks' drains sit at n3,
+0.21 V at ss devices and wcs passives, -40 C and 1.43 V at code 31,
+and 0.62 V at ff devices and bcs passives, 85 C and 1.58 V at code 0.
+
+.. csv-table:: Table 14. Supply-flat follower current, trials
+   :header: "Trial", "Move of fc", "Why not kept, or kept"
+   :widths: 44, 18, 38
+
+   "1 low-voltage cascode (48u, l=0.13u) on the follower sinks and the tail, mains near 0.1 V", "+3.9% tt", "the short cascode leaks and the mains sit in triode; two saturated devices do not fit in 0.21 V at slow, and the fixed tail fell to 0.7 mA"
+   "2 reference at the n3 level: replica follower unit QR on the n2 common mode, g driven by an NMOS follower from QR's collector", "+2.8% tt", "at fast QR saturates at code 0 (its collector 0.49 V, n3 0.62 V); the follower's shift must be 0.52 V or more at fast and 0.53 to 0.68 V or less at slow, and VBE, Vgs and an rppd drop all move the wrong way over the locked corners"
+   "3 trial 2 with a cascode on the cells' node", "+2.45% tt", "the cells stop following vcc; the PMOS mirror (l=0.5u) and the fixed tail remain"
+   "4 trial 3 with a long PMOS turn-around (l=2u) and the fixed tail at l=2u", "+1.89 to +2.04%, tt, slow and fast", "fixed tail still follows its drain"
+   "5 trial 4 with the fixed tail under a cascode from its own bias", "+1.77 to +2.00%, tt, slow and fast", "QR still saturates at fast"
+   "6 reference loop by current mirrors: QR's collector into a PMOS mirror, whose copy pulls g down against the DAC's 1/16 share (MTP2)", "+1.51 to +1.68% at 27 C, tt, ss with wcs, ff with bcs", "kept: d follows n3 within 2.5 mV at every corner and DAC current, and the PMOS errors of MTP2 and MTPK2 cancel"
+
+In the kept circuit MM1 is one finger of the follower sinks and sees
+their drain voltage, so the mirror holds at any supply, and the feedback
+tail MMT, on the same gate, sees a drain that follows vcc as n3 does.
+The fixed tail (MTF) sits under a wide cascode (MCF, 300u, l=0.13u) whose
+gate comes from a long diode on a copy of one vbn cell; a first cascode
+of 150u at l=0.2u left 70 mV across it at ss devices, wcs passives,
+85 C and 1.43 V, where the fixed tail fell. The follower current is now
+half the DAC current (MTP2 is 1/16 of MTP1 into a one-eighth reference),
+which halves the cell in follower terms for the law below.
+
+Under its cascode the fixed tail no longer gains from its drain voltage,
+and with MTF at 90u it fell from 1.08 to 0.96 mA at tt. The trims then
+needed one Q code more: S21 at the 7.5 GHz bandwidth bound at fast rose
+to 16.78 dB (16.32 dB before), and the 8.5 GHz trims at slow used the top
+Q code with S21 down to 14.13 dB (trim bench at fast and slow, 10
+seeds). MTF at 100u brings the fixed tail back near 1.05 mA: 16.56 dB at
+most at fast and 14.79 dB at least at 8.5 GHz at slow, with NF 11.57 dB
+at fast. The 6.5 GHz trims at slow then end at Q code 0 in some seeds,
+with S21 up to 16.47 dB. With the eight-segment DAC below, the drift
+bench reads +1.61% at tt, +1.29% at slow and +1.68% at fast (working
+tree of this section, extracted core), within the own row fc_supply's
+new limit of 2%. pl_gain's tail, about 1 point of what remains, is the
+next lever, and it needs the drawn cell changed.
+
+Trials for C9
+-------------
+
+With this reference the tune curve (fc against DAC current at Q code 8)
+was read at tt, slow and fast with one DAC device of m cells. At the same
+fc near 9.3 GHz its local exponent d ln fc / d ln I is 0.16 at slow,
+0.20 at tt and 0.26 at fast, so near the top the fast corner's steps
+are about 30% larger than tt's, and the fast corner sets the law. Table
+15 gives the largest span at tt that each kind of law reaches with every
+step at most 2.88 to 2.90% at fast on that curve (fitted in Python, not
+a bench).
+
+.. csv-table:: Table 15. Span at tt against the law's form, steps at most 2.9% at fast
+   :header: "Law", "Span at tt"
+   :widths: 60, 14
+
+   "eight segments, a trim_f0 and a trim_f1 weight a segment, whole cells", "2.00 to 2.07:1"
+   "the same with fractional cells made of one l=2u device (0.62 of a cell)", "about 2.05:1"
+   "eight segments, quarter cells", "2.18:1"
+   "the same with a third weight a segment on trim_f0 and trim_f1 together", "2.17 to 2.20:1"
+   "any 32 levels, quarter cells (the bound)", "2.20 to 2.22:1"
+
+A single device as a fraction of a cell does not hold its ratio: an
+l=2u device gives 0.57 to 0.69 of a cell and an l=4u device 0.31 to 0.43
+over the locked corners and both temperature ends, because its
+short-channel behaviour differs from the cell's. A stack of two cells in
+series gives 0.481 and a stack of four 0.234 at every corner, within
+±0.002, so the DAC's halves and quarters are stacks.
+
+pl_fdac now has eight segments, selected by trim_f4, trim_f3 and
+trim_f2, each with its own trim_f0 and trim_f1 weights, built from 24
+inclusion-exclusion groups by xschem/pl_fdac_gen.py. Table 16 gives the
+passes, each read by the tunesweep bench at tt, slow and fast.
+
+.. csv-table:: Table 16. Eight-segment law, tunesweep bench
+   :header: "Pass", "Span at tt", "Largest step, tt, slow, fast"
+   :widths: 56, 14, 30
+
+   "1 fitted for 2.88% at fast on the exploration curve, fixed tail 90u", "2.187:1", "2.81, 2.60, 2.98%"
+   "2 pass 1 with four segment starts and three trim_f1 weights lowered by a quarter or half cell", "2.183:1", "2.78, 2.60, 2.92%"
+   "3 pass 2 with the fixed tail at 100u", "2.153:1", "2.72, 2.62, 2.87%"
+   "4 refitted for 2.88% at fast on pass 3's own curves", "2.182:1", "2.91, 2.68, 2.98%"
+   "5 pass 4 with the top four segment starts and two weights moved by a quarter or two (kept)", "2.180:1", "2.86, 2.68, 2.93%"
+
+The larger fixed tail lifts fc more at the bottom, where it is most of
+the tail, than at the top, so pass 3 lost span and pass 4 refitted. The
+steps at the segment boundaries read up to 0.1 point above the fit,
+because a code's current is not only its count of cells: the switch
+chains and stacks sit at slightly different drain voltages. The kept law
+spans 4.16 to 9.07 GHz at tt (2.180:1), 4.47 to 9.12 GHz at slow and
+4.10 to 9.32 GHz at fast, so the tune rows hold with margin. The span
+misses the 2.2:1 aimed at by 0.9%. The passes above are the attempts in
+the form the issue asks for, and Table 15 shows that no 5-bit law
+reaches 2.2:1 on this curve with steps below 3% at fast and room for the
+0.1 point that the fit misses by. It stays on signoff/pending as
+case_span.
+
+The wider span moved code 0 down to 4.10 to 4.47 GHz over the locked
+corners, where the oscillation threshold at Q code 15 is 17.3 to 19.7
+against 12.0 to 12.6 at code 15 (loopgain bench, working tree of this
+section). The top Q code there reaches 0.35 to 0.44 of threshold, and
+the own row loop_margin_spread, met before at 1.30 to 1.34:1, reads
+1.71 to 2.30:1. These codes lie below every target at the locked
+corners, where the trims land at frequency codes 15 to 29. Both rows
+stand on signoff/pending.
+
+Loop gain where the hot ss trims land (R29)
+-------------------------------------------
+
+The top segment was to get a larger feedback tail. Netlist copies at the
+top DAC current (follower current 0.875 mA, near code 31), Q code 15
+and the fixed tail at 90u, measured S21 and the kick with the tail
+mirror MMT scaled (Table 17).
+
+.. csv-table:: Table 17. Top code, Q code 15, with a larger feedback tail
+   :header: "Corner", "MMT x1", "MMT x1.25", "MMT x1.5"
+   :widths: 34, 22, 22, 22
+
+   "ss, bcs, 85 C, 1.43 V", "15.17 dB, kick 0.015", "16.16 dB, kick 0.008", "16.96 dB, kick 0.006"
+   "ss, wcs, 85 C, 1.43 V", "10.54 dB at 6.92 GHz, kick 0.066", "10.10 dB, kick 0.078", "9.07 dB, kick 0.097"
+   "slow", "12.33 dB, kick 0.052", "12.33 dB, kick 0.038", "12.08 dB, kick 0.039"
+   "ff, wcs, 27 C", "19.89 dB, kick 0.002", "21.41 dB, kick 0.001", "22.73 dB, kick 0.001"
+
+Every kick decays. ss devices with bcs passives at 85 C already pass
+13 dB with the tail as it is, and at ss devices with wcs passives a
+larger tail lowers S21, so the boost is not built. On the kept circuit
+(fixed tail at 100u, the eight-segment DAC) frequency code 31 at Q code
+15 and 1.43 V, 85 C reads 16.25 dB at 9.12 GHz at ss devices with bcs
+passives and 11.24 dB at 6.80 GHz at ss devices with wcs passives (a
+netlist copy of the tunesweep bench's cells, run by hand). At that crossing the
+top code reaches only 6.92 GHz, and its trims are listed on
+signoff/pending with the crossings below.
+
+Crossings
+---------
+
+make crossings ran on the kept circuit (working tree of this section,
+extracted core) and wrote doc/crossings.csv. Table 18 gives the nominal
+trims against those of section 21.
+
+.. csv-table:: Table 18. Nominal trims at the crossings, four-segment and eight-segment DAC
+   :header: "Crossing", "Four segments (section 21)", "Eight segments, supply-flat follower current"
+   :widths: 24, 36, 40
+
+   "ss, wcs, 85 C, 1.43 V", "code 31 6.66 GHz, and the trim stops at 7.5 GHz where every Q code is wider than the bound", "code 31 6.79 GHz, and the trim stops at 7.5 GHz as before"
+   "ff, bcs, -40 C, 1.58 V", "6.5 GHz 15.7% high (code 0 7.52 GHz), 7.5 GHz at 19.43 dB", "every target within 0.55% (code 0 5.89 GHz), 7.5 GHz at 18.91 dB, NF 9.17 dB"
+   "ss devices, bcs passives, 27 C", "all targets within 0.64%, S21 18.49 dB at 7.5 GHz and 17.13 dB at 8.5 GHz, NF 11.55 dB", "every target within 1.19%, S21 18.34 dB at 7.5 GHz and 17.00 dB at 8.5 GHz, NF 11.52 dB"
+   "ff devices, wcs passives, 27 C", "all targets, S21 14.67 to 15.53 dB, NF 10.53 dB, top Q code rings", "every target within 0.69%, S21 15.29 to 15.47 dB, NF 10.54 dB, top Q code rings at frequency code 15"
+   "ff devices, wcs passives, -40 C, 1.58 V", "all targets within 0.61%, S21 17.38 dB at 7.5 GHz, top Q code rings", "every target within 1.08%, S21 17.95 dB at 7.5 GHz, top Q code rings at frequency code 15"
+   "ss devices, bcs passives, 85 C, 1.43 V", "code 31 7.69 GHz, and the trim stops where an operating point fails at 7.5 GHz", "6.5 and 7.5 GHz trimmed, 8.5 GHz 6.04% low at 12.85 dB (code 31 7.80 GHz), NF 12.71 dB"
+   "ff, bcs, 85 C, 1.43 V", "all targets, S21 15.09 to 15.52 dB, NF 11.77 dB", "every target within 0.72%, S21 15.03 to 15.51 dB, NF 11.84 dB"
+   "tt, -40 C", "all targets, S21 14.81 to 16.88 dB, NF 9.70 dB", "every target within 1.16%, S21 14.83 to 16.62 dB, NF 9.68 dB"
+   "tt, 85 C", "8.5 GHz 5.86% low at 13.21 dB (code 31 7.94 GHz), NF 12.03 dB", "8.5 GHz 6.20% low at 13.28 dB (code 31 7.91 GHz), NF 12.03 dB"
+
+The wider span lets ff, bcs, -40 C, 1.58 V trim 6.5 GHz, and the trim
+at ss devices with bcs passives, 85 C, 1.43 V now runs to its end. fc
+moves 1.28 to 1.74% from 1.43 to 1.58 V at every crossing. Hot parts
+still cannot reach 8.5 GHz, because fc falls 12 to 15% from 27 to 85 C
+at a fixed code, which the temperature issue addresses. Three crossings
+trim 7.5 GHz above 17 dB, because the bandwidth bound holds the Q code
+where S21 is 17.95 to 18.91 dB. The top Q code at ff devices with wcs
+passives reaches 1.05 of threshold at 27 C and 1.11 at -40 C, 1.58 V, at
+frequency code 15, and rings there (kick 0.991 and 0.993). Power at the
+top code stays within 26.9 to 33.2 mW, and settling and power-up within
+63 to 163 ns, at every crossing.

@@ -13,7 +13,7 @@ xcore   vcc vss rf_inp rf_inn n2p n2n ifp ifn itail vcb vfb vbn vq pl_core
 xoutbuf vcc vss n2p n2n rf_outp rf_outn vbn pl_outbuf
 
 * frequency and Q DACs
-xfdac   vcc vss trim_f4 trim_f3 trim_f2 trim_f1 trim_f0 vbn ifp ifn itail pl_fdac
+xfdac   vcc vss trim_f4 trim_f3 trim_f2 trim_f1 trim_f0 vbn n2p n2n ifp ifn itail pl_fdac
 xqdac   vcc vss trim_q3 trim_q2 trim_q1 trim_q0 vbn vq pl_qdac
 
 * bias

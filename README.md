@@ -22,7 +22,7 @@ Q. A production trim sets both codes per part.
               fb pair (4 units)  fb followers --n3-+ (C3, MIM)
                  ^ <-- MIM coupling, crossed ------+
                  | tail             ^ follower sinks   pl_qctl (hv PMOS across n2)
-   trim_f --> pl_fdac (4 segments) -+                               ^ vq
+   trim_f --> pl_fdac (8 segments) -+                               ^ vq
    trim_q --> pl_qdac (4 bit) --------------------------------------+
    iref   --> pl_bias --> sink gates, CB and feedback base voltages
 ```
@@ -128,14 +128,25 @@ rest of the difference was not traced. The whole run stands above the
 
 ## Status
 
-This is the second circuit on transistors, revised for dynamic range
-and then for noise, with pl_input, pl_gain and pl_qctl drawn. The
+This is the second circuit on transistors, revised for dynamic range,
+for noise and then for the supply and the tuning span, with pl_input,
+pl_gain and pl_qctl drawn. The
 feedback pair has 4 units a side with 86 ohm of rsil a unit, and the
 common-base pair 16 units a side, four times the feedback pair. pl_gain
 is an 8-unit pair with emitter degeneration and loads in rppd, the
 feedback followers have 8 units a side, the Q device is 400 um wide, the
 output followers (8 units a side) drive 50 ohm with no series resistor,
-and the frequency DAC has four segments. The trim
+and the frequency DAC has eight segments selected by trim_f4, trim_f3
+and trim_f2, with its cells in quarters (design failures, section 22).
+Its schematic is written by `xschem/pl_fdac_gen.py` from the law table,
+and a unit test holds the committed schematic to the generator's output.
+The follower mirror's reference sits at the n3 level through a replica
+follower unit, so the follower current, and with it fc, no longer
+follows the supply: fc moves 1.29 to 1.68% from 1.43 to 1.58 V, against
+4.8% before (own row fc_supply, limit 2%). The span at tt is 4.16 to
+9.07 GHz (2.18:1, against 1.80:1 before) with every step at most 2.93%
+at the locked corners; 2.2:1 is not reached (case_span on the pending
+list). The trim
 stops its Q search where the bandwidth at 7.5 GHz would pass 1.4 GHz and
 ends with a kick transient at its final codes, which fails a part that
 rings. A part that stays below 15 dB at the top Q code takes the
@@ -158,12 +169,15 @@ their nodes.
 Loop tails on ΔVBE references were built and measured, and widened the
 loop-gain spread at the locked corners, so the tails are on iref again
 (design failures, section 12). The own rows for the drift of fc over
-temperature, the tuning range of each process set at -40 C and 85 C and
-the reach of the top Q code are missed and stand on the pending list. At
-the crossings of process, passives, supply and temperature that `make
-crossings` ran on the extracted core, ff devices with wcs passives ring
-at the top Q code, and six other crossings cannot trim every target (design
-failures, sections 16, 20 and 21). The kick bench on the extracted core still rings
+temperature, the tuning range of each process set at 85 C, and the reach
+and spread of the top Q code over the frequency codes are missed and
+stand on the pending list. At the crossings of process, passives, supply
+and temperature that `make crossings` ran on the extracted core, ff
+devices with wcs passives ring at the top Q code, and six other
+crossings miss a target or the S21 limit (design failures, sections 16,
+20, 21 and 22). The wider span lets ff devices with bcs passives at
+-40 C and 1.58 V trim 6.5 GHz, and fc moves at most 1.74% from 1.43 to
+1.58 V at every crossing. The kick bench on the extracted core still rings
 at ff devices with wcs passives (0.998 at frequency code 15). Tails that
 track the passives, or hold each stage's gain, were tried on an
 exploration copy and do not hold the top Q code at every crossing
@@ -252,7 +266,7 @@ records every printed figure in `doc/crossings.csv`.
 
 | Folder    | Contents                                                      |
 |-----------|---------------------------------------------------------------|
-| xschem/   | leaf schematics                                               |
+| xschem/   | leaf schematics, and the generator of pl_fdac's schematic     |
 | spice/    | pl_core, its wire-load estimates and the pesto_loop top level |
 | benches/  | ngspice decks, the fixture and the crossing runs              |
 | trim/     | production trim script and its measurements                   |
