@@ -104,8 +104,8 @@ holds fc over temperature.
    :widths: 5, 28, 12, 27, 14, 14
 
    "R25", "fc follows the DAC current only to a power of 0.21 to 0.29, so a current proportional to absolute temperature moves fc by 5 to 7% of the 16 to 19% it drifts.", "fc_drift and every coverage figure that rests on it", "The reference becomes proportional to absolute temperature only for the n3 share, and n1's rsil pole is held at n1 (varactor share of CN1, or an rhigh share of R1).", "drift bench at every locked corner, make crossings", "still to come: waits for the temperature issue; fc_drift reads 21.5 to 23.1% (drift bench, section 22's working tree)"
-   "R26", "The span needed at the crossings was computed from ratios at 85 C alone; at -40 C even a flat fc needs 2.07:1, and 2.27 to 2.6:1 with the residual drift.", "crossing coverage, power margin", "The reference's value at 27 C is ratioed to iref, and the span follows from the measured residual drift.", "tune rows at slow and fast, tune_low_temps and tune_high_temps, make crossings", "partly: the span is 2.18:1 at tt (case_span); the reference and the residual drift wait for the temperature issue"
-   "R27", "Four segments cap the 5-bit law near 2.05:1 with steps below 3%.", "trimmed fc rows through the step", "trim_f2 gates segments as well: eight segments with their own trim_f0 and trim_f1 weights, in quarter cells.", "tunesweep bench (tune_step own row) at every locked corner, trimmed fc rows", "fixed in form: largest steps 2.86% at tt, 2.68% at slow and 2.93% at fast; the span reaches 2.18:1, not the 2.2:1 aimed at, because the fast curve is steeper at the top (case_span)"
+   "R26", "The span needed at the crossings was computed from ratios at 85 C alone; at -40 C even a flat fc needs 2.07:1, and 2.27 to 2.6:1 with the residual drift.", "crossing coverage, power margin", "The reference's value at 27 C is ratioed to iref, and the span follows from the measured residual drift.", "tune rows at slow and fast, tune_low_temps and tune_high_temps, make crossings", "partly: the span is 2.12:1 at tt (case_span); the reference and the residual drift wait for the temperature issue"
+   "R27", "Four segments cap the 5-bit law near 2.05:1 with steps below 3%.", "trimmed fc rows through the step", "trim_f2 gates segments as well: eight segments with their own trim_f0 and trim_f1 weights, in quarter cells.", "tunesweep bench (tune_step own row) at every locked corner, trimmed fc rows", "fixed in form: largest steps 2.83% at tt, 2.57% at slow and 2.90% at fast; the span reaches 2.12:1, not the 2.2:1 aimed at, because the fast curve is steeper at the top and code 16 must stay above 6.5 GHz at tt (case_span)"
    "R28", "Growing the followers grows the feedback tail and its noise.", "nf at fast, p1db at slow", "The followers and C3 stay as they are, and the tail mirror keeps twice the follower current.", "nf row at every corner, p1db at slow", "holds: 8 follower units a side and C3 unchanged; NF 10.28 to 11.57 dB over the locked corners"
    "R29", "The range reaches 8.5 GHz at hot ss, but the loop gain does not.", "S21 at the crossing targets", "A larger feedback tail in the top segment, bounded by the kick at code 31.", "netlist copies at the top code and Q code 15 (design failures, section 22, Table 17), make crossings", "measured, not built: with the tail as it is, code 31 at Q code 15 reaches 16.25 dB at ss devices with bcs passives, 85 C, 1.43 V, and 11.24 dB at 6.80 GHz at ss with wcs passives, where a larger tail lowers S21"
 

@@ -833,10 +833,9 @@ Q code with S21 down to 14.13 dB (trim bench at fast and slow, 10
 seeds). MTF at 100u brings the fixed tail back near 1.05 mA: 16.56 dB at
 most at fast and 14.79 dB at least at 8.5 GHz at slow, with NF 11.57 dB
 at fast. The 6.5 GHz trims at slow then end at Q code 0 in some seeds,
-with S21 up to 16.47 dB. With the eight-segment DAC below, the drift
-bench reads +1.61% at tt, +1.29% at slow and +1.68% at fast (working
-tree of this section, extracted core), within the own row fc_supply's
-new limit of 2%. pl_gain's tail, about 1 point of what remains, is the
+with S21 up to 16.47 dB. With the eight-segment DAC below (pass 6), the
+drift bench reads +1.64% at tt, +1.47% at slow and +1.68% at fast
+(extracted core), within the own row fc_supply's new limit of 2%. pl_gain's tail, about 1 point of what remains, is the
 next lever, and it needs the drawn cell changed.
 
 Trials for C9
@@ -881,29 +880,48 @@ passes, each read by the tunesweep bench at tt, slow and fast.
    "2 pass 1 with four segment starts and three trim_f1 weights lowered by a quarter or half cell", "2.183:1", "2.78, 2.60, 2.92%"
    "3 pass 2 with the fixed tail at 100u", "2.153:1", "2.72, 2.62, 2.87%"
    "4 refitted for 2.88% at fast on pass 3's own curves", "2.182:1", "2.91, 2.68, 2.98%"
-   "5 pass 4 with the top four segment starts and two weights moved by a quarter or two (kept)", "2.180:1", "2.86, 2.68, 2.93%"
+   "5 pass 4 with the top four segment starts and two weights moved by a quarter or two", "2.180:1", "2.86, 2.68, 2.93%"
+   "6 pass 5 with every count raised by about 18% and three segment starts moved by a quarter, switch chains shared (kept)", "2.120:1", "2.83, 2.57, 2.90%"
 
 The larger fixed tail lifts fc more at the bottom, where it is most of
 the tail, than at the top, so pass 3 lost span and pass 4 refitted. The
 steps at the segment boundaries read up to 0.1 point above the fit,
 because a code's current is not only its count of cells: the switch
-chains and stacks sit at slightly different drain voltages. The kept law
-spans 4.16 to 9.07 GHz at tt (2.180:1), 4.47 to 9.12 GHz at slow and
-4.10 to 9.32 GHz at fast, so the tune rows hold with margin. The span
-misses the 2.2:1 aimed at by 0.9%. The passes above are the attempts in
-the form the issue asks for, and Table 15 shows that no 5-bit law
-reaches 2.2:1 on this curve with steps below 3% at fast and room for the
-0.1 point that the fit misses by. It stays on signoff/pending as
-case_span.
+chains and stacks sit at slightly different drain voltages.
 
-The wider span moved code 0 down to 4.10 to 4.47 GHz over the locked
-corners, where the oscillation threshold at Q code 15 is 17.3 to 19.7
-against 12.0 to 12.6 at code 15 (loopgain bench, working tree of this
-section). The top Q code there reaches 0.35 to 0.44 of threshold, and
-the own row loop_margin_spread, met before at 1.30 to 1.34:1, reads
-1.71 to 2.30:1. These codes lie below every target at the locked
-corners, where the trims land at frequency codes 15 to 29. Both rows
-stand on signoff/pending.
+The clean-clone sign-off of pass 5 (commit b6ebdb8) failed the passband
+row: frequency code 16 sat at 6.28 GHz at tt, against at least 6.5 GHz,
+because a span stretched downwards moves the middle code down with it.
+With steps near 3% at fast all the way, code 16 lies at about 1.49
+times code 0, so code 0 must sit at 4.4 GHz or more at tt. Pass 6
+raised every count by about 18%, which also lowers the steps a little,
+since the curve flattens as the current grows, and moved three segment
+starts where a boundary step grew. Code 16 now sits at 6.62 GHz at tt
+(passband bench). The same run took 160 CPU-minutes against 113 before,
+because each AC run of the trim took 42% longer with the 42 MOS devices
+that pass 5 added to pl_fdac. In pass 6 the start and both weights of
+one set of segment bits share its switch chain, which removes 25 of
+them.
+
+The kept law spans 4.43 to 9.39 GHz at tt (2.120:1), 4.74 to 9.38 GHz
+at slow and 4.37 to 9.69 GHz at fast, with largest steps of 2.83%,
+2.57% and 2.90% (tunesweep bench, working tree of pass 6). The tune rows
+hold with margin, and the top code's DAC current is 1.87 mA. The span
+misses the 2.2:1 aimed at by 3.6%. The passes above are the attempts in
+the form the issue asks for. Table 15 shows that no 5-bit law on this
+curve reaches 2.2:1 with steps below 3% at fast and room for the 0.1
+point that the fit misses by, and the passband row now also bounds the
+span from below, since code 16 must stay above 6.5 GHz at tt. It stays
+on signoff/pending as case_span.
+
+The wider span moved code 0 down to 4.37 to 4.74 GHz over the locked
+corners (pass 6), where the oscillation threshold at Q code 15 is 15.4
+to 17.0 against 11.9 to 12.6 at code 15 (loopgain bench, working tree of
+pass 6). The top Q code there reaches 0.42 to 0.52 of threshold, and the
+own row loop_margin_spread, met before at 1.30 to 1.34:1, reads 1.51 to
+1.87:1. These codes lie below every target at the locked corners, where
+the trims land at frequency codes 15 to 29. Both rows stand on
+signoff/pending.
 
 Loop gain where the hot ss trims land (R29)
 -------------------------------------------
@@ -935,9 +953,11 @@ signoff/pending with the crossings below.
 Crossings
 ---------
 
-make crossings ran on the kept circuit (working tree of this section,
+make crossings ran on pass 5 of the law (the tree of commit b6ebdb8,
 extracted core) and wrote doc/crossings.csv. Table 18 gives the nominal
-trims against those of section 21.
+trims against those of section 21. Pass 6 was not run through make
+crossings, for lack of session time; its tune bench was run at the nine
+crossings on the crossing configuration (Table 19).
 
 .. csv-table:: Table 18. Nominal trims at the crossings, four-segment and eight-segment DAC
    :header: "Crossing", "Four segments (section 21)", "Eight segments, supply-flat follower current"
@@ -964,3 +984,22 @@ passives reaches 1.05 of threshold at 27 C and 1.11 at -40 C, 1.58 V, at
 frequency code 15, and rings there (kick 0.991 and 0.993). Power at the
 top code stays within 26.9 to 33.2 mW, and settling and power-up within
 63 to 163 ns, at every crossing.
+
+.. csv-table:: Table 19. Codes 0 and 31 at the crossings, pass 6, tune bench
+   :header: "Crossing", "Code 0", "Code 31"
+   :widths: 40, 20, 20
+
+   "ss, wcs, 85 C, 1.43 V", "3.37 GHz", "7.00 GHz"
+   "ff, bcs, -40 C, 1.58 V", "6.27 GHz", "13.33 GHz"
+   "ss devices, bcs passives, 27 C", "4.34 GHz", "9.30 GHz"
+   "ff devices, wcs passives, 27 C", "4.51 GHz", "9.47 GHz"
+   "ff devices, wcs passives, -40 C, 1.58 V", "5.61 GHz", "11.48 GHz"
+   "ss devices, bcs passives, 85 C, 1.43 V", "3.71 GHz", "8.09 GHz"
+   "ff, bcs, 85 C, 1.43 V", "4.29 GHz", "9.49 GHz"
+   "tt, -40 C", "5.42 GHz", "11.13 GHz"
+   "tt, 85 C", "3.80 GHz", "8.20 GHz"
+
+Pass 6 keeps every crossing's reach of pass 5 and raises it by 3 to 6%:
+ff, bcs, -40 C, 1.58 V still reaches 6.5 GHz, and the three hot
+crossings still stop below 8.5 GHz.
+

@@ -44,7 +44,7 @@ def test_mobius_of_a_known_table(gen):
 
 def test_a_negative_weight_stops_the_generator(gen, monkeypatch):
     # the second segment starting below the first needs negative current
-    monkeypatch.setattr(gen, "A", [80, 70, 139, 185, 249, 339, 471, 674])
+    monkeypatch.setattr(gen, "A", [92, 80, 160, 214, 291, 397, 554, 797])
     with pytest.raises(SystemExit, match="negative"):
         gen.groups()
 
@@ -71,7 +71,7 @@ def test_codes_follow_the_law_table(gen):
     assert all(hi > lo for lo, hi in zip(cells, cells[1:]))
 
 
-@pytest.mark.parametrize("start, cells", [(80, 20.0), (81, 20.234), (82, 20.481), (83, 20.715)])
+@pytest.mark.parametrize("start, cells", [(88, 22.0), (89, 22.234), (90, 22.481), (91, 22.715)])
 def test_code_0_is_the_fixed_group_alone(gen, monkeypatch, start, cells):
     # the segment starts keep their steps above the first
     monkeypatch.setattr(gen, "A", [start] + gen.A[1:])
@@ -84,9 +84,13 @@ def test_schematic_holds_every_group_and_its_cells(gen, tmp_path):
     text = out.read_text()
     for name, bits, quarters in gen.groups():
         whole, half, quarter = gen.cells_of(quarters)
-        # one switch a gating bit
-        assert len(re.findall(rf"name=MS{name}_\d ", text)) == len(bits)
+        seg = int(name[1])
+        # the segment bits' chain is shared, and a weight adds its own switch
+        assert len(re.findall(rf"name=MSC{seg}_\d ", text)) == bin(seg).count("1")
+        assert (f"name=MS{name} " in text) == (name[0] != "O")
         if whole:
             assert re.search(rf"name=MU{name} l=1u w=1.13u ng=1 m={whole} ", text)
         assert (f"name=MH{name}_1 " in text) == bool(half)
         assert (f"name=MQ{name}_3 " in text) == bool(quarter)
+    # no path has more than four switches: three segment bits and one weight bit
+    assert not re.search(r"name=MSC\d_3 ", text)

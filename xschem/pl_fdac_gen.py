@@ -5,8 +5,9 @@ The eight segments of the 5-bit law are selected by trim_f4, trim_f3 and
 trim_f2. Segment s starts at A[s] quarter cells, trim_f0 adds a[s] and trim_f1 adds
 b[s], so its four codes are A, A+a, A+b and A+a+b. The cells of every
 segment are built as inclusion-exclusion groups: a group gated by a set of
-bits carries the part of the current that needs all of them, so a switch
-chain has at most four series switches and no current is subtracted.
+bits carries the part of the current that needs all of them, so no
+current is subtracted. The three groups of one set of segment bits share
+its switch chain, so a path has at most four series switches.
 
 Counts are in quarter cells. A whole cell is one sg13_lv_nmos w=1.13u l=1u
 on vbn. A quarter is a stack of four such devices (0.234 of a cell at every
@@ -18,16 +19,15 @@ corner, tt, slow and fast) and a half a stack of two (0.481 of a cell).
 import sys
 
 # ---------------------------------------------------------------- law
-# Fitted in two passes. The first fitted the centre frequency against
-# follower current at tt, slow and fast (Q code 8) for every step at most
-# 2.88% at fast and the widest span at tt that allows; the tunesweep bench
-# then read up to 2.98% at fast. The second refitted the same way on the
-# tunesweep bench's own curves of the built DAC, and the four top segment
-# starts and two weights moved by a quarter or two where the bench read
-# 2.93 to 2.98% at fast. See design failures, section 22.
-A = [78, 103, 137, 183, 248, 338, 471, 677]
-a = [6, 8, 10, 15, 20, 30, 45, 74]
-b = [12, 16, 22, 31, 43, 63, 97, 159]
+# Fitted to the centre frequency against follower current at tt, slow and
+# fast (Q code 8) for every step below 3% at fast and the widest span at tt
+# that allows, in passes read by the tunesweep bench; the last pass raised
+# every count by about 18% so that code 16 lies above 6.5 GHz at tt with
+# margin (passband row), and moved segment starts by a quarter or two
+# where a boundary step grew. See design failures, section 22.
+A = [92, 121, 160, 214, 291, 397, 554, 797]
+a = [7, 9, 12, 18, 24, 35, 53, 87]
+b = [14, 19, 26, 37, 51, 74, 114, 188]
 
 QUARTER = 0.234  # a four-stack over a cell
 HALF = 0.481     # a two-stack over a cell
@@ -51,7 +51,6 @@ def mobius(values):
 
 def groups():
     """(name, gate bits, quarter count) for every non-empty group."""
-    seg_bits = ["trim_f2", "trim_f3", "trim_f4"]
     out = []
     for kind, table, lsb in (("O", A, []), ("A", a, ["trim_f0"]), ("B", b, ["trim_f1"])):
         weights = mobius(table)
@@ -61,9 +60,23 @@ def groups():
                 raise SystemExit(f"group {kind}{s} has a negative weight {q}")
             if q == 0:
                 continue
-            bits = lsb + [seg_bits[i] for i in range(3) if s >> i & 1]
+            bits = lsb + [SEG_BITS[i] for i in range(3) if s >> i & 1]
             out.append((f"{kind}{s}", bits, q))
     return out
+
+
+SEG_BITS = ["trim_f2", "trim_f3", "trim_f4"]
+
+
+def switch_size(cells):
+    """Width and fingers of a switch: 2 um a cell, 4 um at least."""
+    width = max(4, 2 * round(cells))
+    return f"{width}u", "0.13u", max(1, width // 4)
+
+
+def cell_equivalents(q):
+    whole, half, quarter = cells_of(q)
+    return whole + HALF * half + QUARTER * quarter
 
 
 def cells_of(q):
@@ -164,7 +177,7 @@ def write(path):
     sh.mos("n", x0 + 80, y0 + 60, "MCD", "dac", "vc", "dacn", "vss", "80u", "0.13u", 16)
     sh.text(x0 + 130, y0 + 80, "holds the cells' node dacn, so the cells'\ncurrent does not follow vcc")
     sh.mos("p", x0 + 80, y0 + 200, "MTP1", "dac", "dac", "vcc", "vcc", "240u", "1u", 24)
-    sh.text(x0 + 130, y0 + 220, "up to 1.6 mA at code 31")
+    sh.text(x0 + 130, y0 + 220, "up to 1.9 mA at code 31")
     sh.mos("p", x0 + 380, y0 + 200, "MTP2", "g", "dac", "vcc", "vcc", "15u", "1u", 2)
     sh.text(x0 + 430, y0 + 220, "1/16 of MTP1 into g")
 
@@ -210,38 +223,51 @@ def write(path):
             "are one instance of multiplier m, whose mismatch the kit scales as m cells'\n"
             "half: a stack of two cells, 0.481 of a cell; quarter: a stack of four, 0.234\n"
             "switches w=2u l=0.13u a cell, 4 um at least, a few mV each\n"
-            "group O: segment start, A: trim_f0's weight, B: trim_f1's weight;\n"
-            "the digit after the letter is the set of segment bits (f2 = 1, f3 = 2, f4 = 4)\n"
+            "group O: segment start, A: trim_f0's weight, B: trim_f1's weight; the digit after\n"
+            "the letter is the set of segment bits (f2 = 1, f3 = 2, f4 = 4), whose switch chain\n"
+            "the three groups share\n"
             "law in quarter cells:\n"
             f"  A = {A}\n  a = {a}\n  b = {b}")
-    col = 0
-    for name, bits, q in groups():
-        whole, half, quarter = cells_of(q)
-        x = x0 + 40 + col * 260
+    groups()  # stops on a negative weight
+    weights = {group: mobius(table) for group, table in (("O", A), ("A", a), ("B", b))}
+    for seg in range(8):
+        x = x0 + 40 + seg * 800
         y = y0 + 380
-        col += 1
-        cells = whole + HALF * half + QUARTER * quarter
-        sh.text(x - 40, y - 60, f"{name}: {' '.join(b.replace('trim_', '') for b in bits) or 'fixed'}\n{cells:.3f} cells")
+        bits = [SEG_BITS[i] for i in range(3) if seg >> i & 1]
+        total = sum(cell_equivalents(weights[group][seg]) for group in "OAB")
+        sh.text(x - 40, y - 60, f"segment bits {' '.join(bit.replace('trim_', '') for bit in bits) or 'none'}: "
+                f"{total:.3f} cells")
+        # one chain of the segment bits, shared by the start and both weights
         node = "dacn"
-        width = max(4, 2 * round(cells))
-        ng = max(1, width // 4)
         for i, bit in enumerate(bits):
-            nxt = f"s{name.lower()}_{i}" if i < len(bits) - 1 else f"s{name.lower()}"
-            sh.mos("n", x, y, f"MS{name}_{i}", node, bit, nxt, "vss", f"{width}u", "0.13u", ng)
+            nxt = f"sc{seg}_{i}" if i < len(bits) - 1 else f"sc{seg}"
+            sh.mos("n", x, y, f"MSC{seg}_{i}", node, bit, nxt, "vss", *switch_size(total))
             node = nxt
             y += 100
-        if whole:
-            sh.mos("n", x, y, f"MU{name}", node, "vbn", "vss", "vss", "1.13u", "1u", m=whole)
-            y += 100
-        for depth, present, tag in ((2, half, "H"), (4, quarter, "Q")):
-            if not present:
+        for col, (group, lsb) in enumerate((("O", None), ("A", "trim_f0"), ("B", "trim_f1"))):
+            q = weights[group][seg]
+            if q == 0:
                 continue
+            name = f"{group}{seg}"
+            cx, cy = x + 260 * col, y
             top = node
-            for k in range(depth):
-                bottom = "vss" if k == depth - 1 else f"{tag.lower()}{name.lower()}_{k}"
-                sh.mos("n", x, y, f"M{tag}{name}_{k}", top, "vbn", bottom, "vss", "1.13u", "1u")
-                top = bottom
-                y += 100
+            if lsb:
+                top = f"s{name.lower()}"
+                sh.mos("n", cx, cy, f"MS{name}", node, lsb, top, "vss", *switch_size(cell_equivalents(q)))
+                cy += 100
+            whole, half, quarter = cells_of(q)
+            if whole:
+                sh.mos("n", cx, cy, f"MU{name}", top, "vbn", "vss", "vss", "1.13u", "1u", m=whole)
+                cy += 100
+            for depth, present, tag in ((2, half, "H"), (4, quarter, "Q")):
+                if not present:
+                    continue
+                upper = top
+                for k in range(depth):
+                    lower = "vss" if k == depth - 1 else f"{tag.lower()}{name.lower()}_{k}"
+                    sh.mos("n", cx, cy, f"M{tag}{name}_{k}", upper, "vbn", lower, "vss", "1.13u", "1u")
+                    upper = lower
+                    cy += 100
     with open(path, "w") as f:
         f.write("\n".join(sh.lines) + "\n")
 

@@ -142,9 +142,9 @@ Its schematic is written by `xschem/pl_fdac_gen.py` from the law table,
 and a unit test holds the committed schematic to the generator's output.
 The follower mirror's reference sits at the n3 level through a replica
 follower unit, so the follower current, and with it fc, no longer
-follows the supply: fc moves 1.29 to 1.68% from 1.43 to 1.58 V, against
-4.8% before (own row fc_supply, limit 2%). The span at tt is 4.16 to
-9.07 GHz (2.18:1, against 1.80:1 before) with every step at most 2.93%
+follows the supply: fc moves 1.47 to 1.68% from 1.43 to 1.58 V, against
+4.8% before (own row fc_supply, limit 2%). The span at tt is 4.43 to
+9.39 GHz (2.12:1, against 1.80:1 before) with every step at most 2.90%
 at the locked corners; 2.2:1 is not reached (case_span on the pending
 list). The trim
 stops its Q search where the bandwidth at 7.5 GHz would pass 1.4 GHz and
@@ -177,7 +177,8 @@ devices with wcs passives ring at the top Q code, and six other
 crossings miss a target or the S21 limit (design failures, sections 16,
 20, 21 and 22). The wider span lets ff devices with bcs passives at
 -40 C and 1.58 V trim 6.5 GHz, and fc moves at most 1.74% from 1.43 to
-1.58 V at every crossing. The kick bench on the extracted core still rings
+1.58 V at every crossing (crossing run of the law's pass 5; the kept
+pass 6 was checked at the crossings with the tune bench only). The kick bench on the extracted core still rings
 at ff devices with wcs passives (0.998 at frequency code 15). Tails that
 track the passives, or hold each stage's gain, were tried on an
 exploration copy and do not hold the top Q code at every crossing
