@@ -44,9 +44,9 @@ the DAC switches directly.
 ## Results
 
 The table below is copied from `spec/table.md` of the sign-off run made by
-`.ci/run` on a clean clone of commit f366f74 on 2026-12-20
-(`signoff run signoff/pesto_loop.toml`, kind models, 1164 s on 8 cores;
-the whole of `.ci/run` took 20 min 54 s and 113 CPU-minutes, user plus
+`.ci/run` on a clean clone of commit 6b03739 on 2026-12-20
+(`signoff run signoff/pesto_loop.toml`, kind models, 1826 s on 8 cores;
+the whole of `.ci/run` took 32 min 25 s and 171 CPU-minutes, user plus
 system time from `/usr/bin/time`). pl_input, pl_gain and pl_qctl are
 simulated from their extracted netlists, and pl_outbuf, pl_fdac, pl_qdac
 and pl_bias from their schematics with estimated wire loads on the links
@@ -57,74 +57,76 @@ Rollett and model rows are stretch rows, the specification's and the
 project's own, which gate nothing, except the project's own power-up rows
 at the end, which gate. The run ended `SIGNOFF OPEN`, with the misses on
 the pending list, and the three drawn cells' own configurations ended
-`SIGNOFF PASS`. A second clean-clone run, of commit 7bc56c0, which
-changes only documents after f366f74, gave the same table in 20 min 22 s
-and 111 CPU-minutes.
+`SIGNOFF PASS`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| centre frequency at frequency code 16 and Q code 8 | at least 6.5, at most 8.5 | 6.9089 | GHz | tt | 6.9089 | 6.9089 | met on the schematic |
-| centre frequency at frequency code 0 and Q code 8 | at most 6.37 | 5.2947 | GHz | fast | 5.0092 | 5.2947 | met on the schematic |
-| centre frequency at frequency code 31 and Q code 8 | at least 8.67 | 8.9156 | GHz | slow | 8.9156 | 9.569 | met on the schematic |
-| trimmed centre frequency against 6.5 GHz | at least -2, at most 2 | -1.1346 | % | fast sample 8 | -1.1346 | 1.0818 | met on the schematic |
-| trimmed centre frequency against 7.5 GHz | at least -2, at most 2 | 0.98368 | % | fast sample 1 | -0.76238 | 0.98368 | met on the schematic |
-| trimmed centre frequency against 8.5 GHz | at least -2, at most 2 | -1.3838 | % | fast sample 5 | -1.3838 | 0.98039 | met on the schematic |
-| S21 at the trimmed centre, 6.5 GHz target | at least 13, at most 17 | 16.668 | dB | slow sample 5 | 14.515 | 16.668 | met on the schematic |
-| S21 at the trimmed centre, 7.5 GHz target | at least 13, at most 17 | 16.317 | dB | fast sample 9 | 14.71 | 16.317 | met on the schematic |
-| S21 at the trimmed centre, 8.5 GHz target | at least 13, at most 17 | 15.708 | dB | fast sample 4 | 14.302 | 15.708 | met on the schematic |
-| -3 dB bandwidth at the trimmed 7.5 GHz codes | at least 0.6, at most 1.5 | 1.4178 | GHz | tt | 1.3438 | 1.4178 | met on the schematic |
-| worst S11 from 6.5 to 8.5 GHz at each of the three trimmed code pairs | at most -9 | -13.437 | dB | fast | -13.848 | -13.437 | met on the schematic |
-| noise figure from .noise at the trimmed centre, worst of the three targets | at most 12 | 11.647 | dB | fast | 10.334 | 11.647 | met on the schematic |
-| input 1-dB compression at the trimmed codes, worst of the three targets | at least -36 | -35.411 | dBm | slow | -35.411 | -33.722 | met on the schematic |
-| supply power at the top frequency code, from a transient | at most 45 | 29.555 | mW | tt | 29.555 | 29.555 | met on the schematic |
-| differential ring 15 to 20 ns after a kick over that 1 to 6 ns after, top Q code | at most 0.5 | 0.019408 |  | slow | 0.0021647 | 0.019408 | met on the schematic |
-| least Rollett factor from 1 to 20 GHz at the top Q code | at least 1 | 8.4704 |  | tt | 8.4704 | 60.805 | met on the schematic |
+| centre frequency at frequency code 16 and Q code 8 | at least 6.5, at most 8.5 | 6.6156 | GHz | tt | 6.6156 | 6.6156 | met on the schematic |
+| centre frequency at frequency code 0 and Q code 8 | at most 6.37 | 4.7394 | GHz | slow | 4.3663 | 4.7394 | met on the schematic |
+| centre frequency at frequency code 31 and Q code 8 | at least 8.67 | 9.3791 | GHz | slow | 9.3791 | 9.6875 | met on the schematic |
+| trimmed centre frequency against 6.5 GHz | at least -2, at most 2 | -1.3275 | % | fast sample 2 | -1.3275 | 1.2375 | met on the schematic |
+| trimmed centre frequency against 7.5 GHz | at least -2, at most 2 | 1.2155 | % | tt sample 6 | -1.1628 | 1.2155 | met on the schematic |
+| trimmed centre frequency against 8.5 GHz | at least -2, at most 2 | -1.3801 | % | fast sample 7 | -1.3801 | 1.2769 | met on the schematic |
+| S21 at the trimmed centre, 6.5 GHz target | at least 13, at most 17 | 16.569 | dB | slow sample 9 | 14.539 | 16.569 | met on the schematic |
+| S21 at the trimmed centre, 7.5 GHz target | at least 13, at most 17 | 16.508 | dB | fast sample 2 | 14.886 | 16.508 | met on the schematic |
+| S21 at the trimmed centre, 8.5 GHz target | at least 13, at most 17 | 14.218 | dB | fast sample 3 | 14.218 | 15.694 | met on the schematic |
+| -3 dB bandwidth at the trimmed 7.5 GHz codes | at least 0.6, at most 1.5 | 1.4412 | GHz | tt | 1.3474 | 1.4412 | met on the schematic |
+| worst S11 from 6.5 to 8.5 GHz at each of the three trimmed code pairs | at most -9 | -13.427 | dB | fast | -13.851 | -13.427 | met on the schematic |
+| noise figure from .noise at the trimmed centre, worst of the three targets | at most 12 | 11.562 | dB | fast | 10.361 | 11.562 | met on the schematic |
+| input 1-dB compression at the trimmed codes, worst of the three targets | at least -36 | -35.367 | dBm | slow | -35.367 | -33.603 | met on the schematic |
+| supply power at the top frequency code, from a transient | at most 45 | 30.891 | mW | tt | 30.891 | 30.891 | met on the schematic |
+| differential ring 15 to 20 ns after a kick over that 1 to 6 ns after, top Q code | at most 0.5 | 0.056314 |  | slow | 0.0057364 | 0.056314 | met on the schematic |
+| least Rollett factor from 1 to 20 GHz at the top Q code | at least 1 | 12.765 |  | tt | 12.765 | 61.492 | met on the schematic |
 | largest difference of the model's centre frequency from the transistors, across codes | at most 1.5 |  | % |  |  |  | not measured |
-| input third-order intercept at the trimmed 7.5 GHz codes | at least -25 | -30.436 | dBm | slow | -30.436 | -28.924 | missed on the schematic (stretch) |
-| spread of Q after trim at 7.5 GHz, sigma over mean | at most 0.1 | 0.043892 |  | tt, sigma/mean of 10 samples | 0.016873 | 0.043892 | met on the schematic (stretch) |
-| largest fraction of the oscillation threshold at Q code 15, frequency codes 0, 15, 31 | at most 0.95 | 0.88559 |  | tt | 0.74867 | 0.88559 | met on the schematic (stretch) |
-| least fraction of the oscillation threshold at Q code 15, enough for Q 8 | at least 0.74 | 0.55793 |  | slow | 0.55793 | 0.68362 | missed on the schematic (stretch) |
-| spread of that fraction over the frequency codes at Q code 15 | at most 1.5 | 1.3419 |  | slow | 1.2954 | 1.3419 | met on the schematic (stretch) |
-| loop gain T0 at frequency code 0, Q code 0 | no limit | 3.5109 |  | tt | 3.0701 | 5.5947 | measured on the schematic (stretch) |
-| oscillation threshold at frequency code 0, Q code 0 | no limit | 13.042 |  | tt | 12.808 | 13.405 | measured on the schematic (stretch) |
-| 180-degree frequency of the loop at frequency code 0, Q code 0 | no limit | 8.1528 | GHz | tt | 6.9148 | 8.8329 | measured on the schematic (stretch) |
-| loop gain T0 at frequency code 15, Q code 0 | no limit | 4.1293 |  | tt | 3.688 | 6.3892 | measured on the schematic (stretch) |
-| oscillation threshold at frequency code 15, Q code 0 | no limit | 9.7104 |  | tt | 9.7104 | 10.604 | measured on the schematic (stretch) |
-| 180-degree frequency of the loop at frequency code 15, Q code 0 | no limit | 9.1879 | GHz | tt | 8.0356 | 9.961 | measured on the schematic (stretch) |
-| loop gain T0 at frequency code 31, Q code 0 | no limit | 4.9752 |  | tt | 4.6082 | 7.2911 | measured on the schematic (stretch) |
-| oscillation threshold at frequency code 31, Q code 0 | no limit | 11.003 |  | tt | 10.957 | 12.587 | measured on the schematic (stretch) |
-| 180-degree frequency of the loop at frequency code 31, Q code 0 | no limit | 12.373 | GHz | tt | 11.012 | 13.335 | measured on the schematic (stretch) |
-| loop gain T0 at frequency code 0, Q code 15 | no limit | 9.5771 |  | tt | 7.9405 | 9.5771 | measured on the schematic (stretch) |
-| oscillation threshold at frequency code 0, Q code 15 | no limit | 14.009 |  | tt | 13.144 | 14.232 | measured on the schematic (stretch) |
-| 180-degree frequency of the loop at frequency code 0, Q code 15 | no limit | 6.0291 | GHz | tt | 6.0291 | 6.4819 | measured on the schematic (stretch) |
-| loop gain T0 at frequency code 15, Q code 15 | no limit | 11.365 |  | tt | 9.0557 | 11.365 | measured on the schematic (stretch) |
-| oscillation threshold at frequency code 15, Q code 15 | no limit | 12.833 |  | tt | 12.096 | 12.833 | measured on the schematic (stretch) |
-| 180-degree frequency of the loop at frequency code 15, Q code 15 | no limit | 7.2839 | GHz | tt | 7.2839 | 7.8139 | measured on the schematic (stretch) |
-| loop gain T0 at frequency code 31, Q code 15 | no limit | 14.259 |  | tt | 10.302 | 14.259 | measured on the schematic (stretch) |
-| oscillation threshold at frequency code 31, Q code 15 | no limit | 17.183 |  | tt | 15.02 | 17.183 | measured on the schematic (stretch) |
-| 180-degree frequency of the loop at frequency code 31, Q code 15 | no limit | 10.103 | GHz | tt | 10.103 | 10.796 | measured on the schematic (stretch) |
-| largest step of the centre frequency between neighbouring codes, Q code 8 | at most 3 | 2.8873 | % | fast | 2.7679 | 2.8873 | met on the schematic (stretch) |
-| time for supply current and Q gate to settle after the trim pins rise | at most 300 | 139.88 | ns | fast | 42.43 | 139.88 | met on the schematic (stretch) |
-| centre frequency at code 0 of each process set at -40 C and 85 C | at most 6.37 | 7.5211 | GHz | fast temp=-40 | 3.6892 | 7.5211 | missed on the schematic (stretch) |
-| centre frequency at code 31 of each process set at -40 C and 85 C | at least 8.67 | 6.6634 | GHz | slow temp=85 | 6.6634 | 13.287 | missed on the schematic (stretch) |
-| largest move of fc at -40 C and 85 C from its value at 27 C, frequency codes 0, 16, 31, Q code 8 | at most 2 | 22.134 | % | fast | 18.753 | 22.134 | missed on the schematic (stretch) |
-| move of fc from 1.43 V to 1.58 V at 27 C, frequency code 16, Q code 8 | no limit | 4.819 | % | tt | 4.7131 | 4.819 | measured on the schematic (stretch) |
-| ring after the trim's own kick at its final codes, worst of the three targets | at most 0.5 | 0.0072705 |  | fast | 0.0025678 | 0.0072705 | met on the schematic (stretch) |
-| time after a 100 ns vcc ramp for supply current and Q gate to settle, frequency and Q codes 15 | at most 300 | 102.49 | ns | fast | 50.995 | 102.49 | met on the schematic |
-| ring 15 to 20 ns after a kick at the end of the power-up run over that 1 to 6 ns after | at most 0.5 | 0.0027368 |  | slow | 0.0014571 | 0.0027368 | met on the schematic |
+| input third-order intercept at the trimmed 7.5 GHz codes | at least -25 | -30.501 | dBm | slow | -30.501 | -28.658 | missed on the schematic (stretch) |
+| spread of Q after trim at 7.5 GHz, sigma over mean | at most 0.1 | 0.040538 |  | tt, sigma/mean of 10 samples | 0.013955 | 0.040538 | met on the schematic (stretch) |
+| largest fraction of the oscillation threshold at Q code 15, frequency codes 0, 15, 31 | at most 0.95 | 0.85457 |  | tt | 0.74356 | 0.85457 | met on the schematic (stretch) |
+| least fraction of the oscillation threshold at Q code 15, enough for Q 8 | at least 0.74 | 0.42295 |  | fast | 0.42295 | 0.51716 | missed on the schematic (stretch) |
+| spread of that fraction over the frequency codes at Q code 15 | at most 1.5 | 1.8654 |  | fast | 1.5057 | 1.8654 | missed on the schematic (stretch) |
+| loop gain T0 at frequency code 0, Q code 0 | no limit | 3.2072 |  | tt | 2.6623 | 5.3916 | measured on the schematic (stretch) |
+| oscillation threshold at frequency code 0, Q code 0 | no limit | 17.56 |  | tt | 14.819 | 19.765 | measured on the schematic (stretch) |
+| 180-degree frequency of the loop at frequency code 0, Q code 0 | no limit | 8.4227 | GHz | tt | 6.9272 | 9.3394 | measured on the schematic (stretch) |
+| loop gain T0 at frequency code 15, Q code 0 | no limit | 3.9622 |  | tt | 3.414 | 6.3387 | measured on the schematic (stretch) |
+| oscillation threshold at frequency code 15, Q code 0 | no limit | 9.8894 |  | tt | 9.8894 | 10.575 | measured on the schematic (stretch) |
+| 180-degree frequency of the loop at frequency code 15, Q code 0 | no limit | 8.8845 | GHz | tt | 8.0729 | 9.4102 | measured on the schematic (stretch) |
+| loop gain T0 at frequency code 31, Q code 0 | no limit | 5.0424 |  | tt | 4.6207 | 7.3373 | measured on the schematic (stretch) |
+| oscillation threshold at frequency code 31, Q code 0 | no limit | 11.417 |  | tt | 11.118 | 13.432 | measured on the schematic (stretch) |
+| 180-degree frequency of the loop at frequency code 31, Q code 0 | no limit | 12.937 | GHz | tt | 11.945 | 13.591 | measured on the schematic (stretch) |
+| loop gain T0 at frequency code 0, Q code 15 | no limit | 8.6356 |  | tt | 7.2058 | 8.6356 | measured on the schematic (stretch) |
+| oscillation threshold at frequency code 0, Q code 15 | no limit | 16.698 |  | tt | 15.438 | 17.037 | measured on the schematic (stretch) |
+| 180-degree frequency of the loop at frequency code 0, Q code 15 | no limit | 5.9318 | GHz | tt | 5.9318 | 6.3657 | measured on the schematic (stretch) |
+| loop gain T0 at frequency code 15, Q code 15 | no limit | 10.739 |  | tt | 8.9483 | 10.739 | measured on the schematic (stretch) |
+| oscillation threshold at frequency code 15, Q code 15 | no limit | 12.566 |  | tt | 11.911 | 12.566 | measured on the schematic (stretch) |
+| 180-degree frequency of the loop at frequency code 15, Q code 15 | no limit | 6.9973 | GHz | tt | 6.9973 | 7.4934 | measured on the schematic (stretch) |
+| loop gain T0 at frequency code 31, Q code 15 | no limit | 14.418 |  | tt | 10.301 | 14.418 | measured on the schematic (stretch) |
+| oscillation threshold at frequency code 31, Q code 15 | no limit | 17.982 |  | tt | 16.044 | 17.982 | measured on the schematic (stretch) |
+| 180-degree frequency of the loop at frequency code 31, Q code 15 | no limit | 10.585 | GHz | tt | 10.585 | 11.225 | measured on the schematic (stretch) |
+| largest step of the centre frequency between neighbouring codes, Q code 8 | at most 3 | 2.9038 | % | fast | 2.5688 | 2.9038 | met on the schematic (stretch) |
+| time for supply current and Q gate to settle after the trim pins rise | at most 300 | 134.96 | ns | fast | 54.624 | 134.96 | met on the schematic (stretch) |
+| centre frequency at code 0 of each process set at -40 C and 85 C | at most 6.37 | 6.2678 | GHz | fast temp=-40 | 3.3687 | 6.2678 | met on the schematic (stretch) |
+| centre frequency at code 31 of each process set at -40 C and 85 C | at least 8.67 | 6.9982 | GHz | slow temp=85 | 6.9982 | 13.334 | missed on the schematic (stretch) |
+| largest move of fc at -40 C and 85 C from its value at 27 C, frequency codes 0, 16, 31, Q code 8 | at most 2 | 22.951 | % | fast | 21.24 | 22.951 | missed on the schematic (stretch) |
+| move of fc from 1.43 V to 1.58 V at 27 C, frequency code 16, Q code 8 | at most 2 | 1.6839 | % | fast | 1.4743 | 1.6839 | met on the schematic (stretch) |
+| ring after the trim's own kick at its final codes, worst of the three targets | at most 0.5 | 0.0061954 |  | fast | 0.0025898 | 0.0061954 | met on the schematic (stretch) |
+| time after a 100 ns vcc ramp for supply current and Q gate to settle, frequency and Q codes 15 | at most 300 | 89.121 | ns | fast | 57.094 | 89.121 | met on the schematic |
+| ring 15 to 20 ns after a kick at the end of the power-up run over that 1 to 6 ns after | at most 0.5 | 0.0028203 |  | slow | 0.0021815 | 0.0028203 | met on the schematic |
 
-The thinnest margins are S21 at the trimmed 7.5 GHz codes at fast, where
-the bandwidth bound holds the trim at a Q code that gives up to
-16.32 dB, the bandwidth at 7.5 GHz at tt (1.42 GHz against 1.5 GHz) and
-P1dB at slow (-35.41 dBm against -36 dBm). The 6.5 GHz trims at slow end
-at Q code 0 in most seeds, with S21 up to 16.67 dB. The design failures
-note, sections 11 to 17, 20 and 21, gives the trials behind these
-figures, and `doc/crossings.csv` holds the crossing runs made on the
-extracted core. The run takes about 1.8 times the CPU time of earlier
-records. The 28 npn13G2 units that this circuit adds make every
-simulation about 12% slower, measured alone on this machine, and the
-rest of the difference was not traced. The whole run stands above the
-100 CPU-minutes budgeted for CI.
+The thinnest margins are S21 at the trimmed 6.5 GHz codes at slow (up to
+16.57 dB, where some trims end at Q code 0) and at the 7.5 GHz codes at
+fast, where the bandwidth bound holds the trim at a Q code that gives up
+to 16.51 dB, the bandwidth at 7.5 GHz at tt (1.44 GHz against 1.5 GHz),
+P1dB at slow (-35.37 dBm against -36 dBm) and fc at frequency code 16 at
+tt (6.62 GHz against at least 6.5 GHz). The design failures note,
+sections 11 to 17 and 20 to 22, gives the trials behind these figures,
+and `doc/crossings.csv` holds the crossing runs made on the extracted
+core. The whole run stands above the 100 CPU-minutes budgeted for CI:
+171 CPU-minutes, against 111 to 113 in the two runs before this
+circuit. An operating point of the macro takes about a third longer
+than with the former pl_fdac (six operating points at tt run by hand
+outside CI: 11.6 s against 9.4 s, model loading included), and each AC
+run of the trim about 40% longer. The reference loop, the cascodes and
+the stacked cells of pl_fdac add 17 MOS devices and one npn13G2, and the
+share of each in the extra time was not traced.
 
 ## Status
 
