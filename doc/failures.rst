@@ -786,7 +786,7 @@ fc from 1.43 to 1.58 V. They were run by hand outside CI, at tt only
    "none (the drawn core with the four-segment DAC)", "+4.82%"
    "the two follower sinks", "+2.30%"
    "the follower sinks and the feedback tail", "+1.08%"
-   "none, after the kept C8 circuit below, fixed tail ideal", "+1.52%"
+   "none, with the reference of trial 4 below and the fixed tail ideal", "+1.52%"
    "the same, and pl_gain's tail as well", "+0.47%"
    "the same, and the input sinks instead of pl_gain's tail", "+1.61%"
 
@@ -818,10 +818,10 @@ and 0.62 V at ff devices and bcs passives, 85 C and 1.58 V at code 0.
 In the kept circuit MM1 is one finger of the follower sinks and sees
 their drain voltage, so the mirror holds at any supply, and the feedback
 tail MMT, on the same gate, sees a drain that follows vcc as n3 does.
-The fixed tail (MTF) sits under a wide cascode (MCF, 300u, l=0.13u) whose
-gate comes from a long diode on a copy of one vbn cell; a first cascode
-of 150u at l=0.2u left 70 mV across it at ss devices, wcs passives,
-85 C and 1.43 V, where the fixed tail fell. The follower current is now
+The fixed tail (MTF) sits under a cascode (MCF) whose gate comes from a
+long diode on a copy of one vbn cell. MCF is wide (300u at l=0.13u),
+because only about 70 mV remain across it at ss devices, wcs passives,
+85 C and 1.43 V. The follower current is now
 half the DAC current (MTP2 is 1/16 of MTP1 into a one-eighth reference),
 which halves the cell in follower terms for the law below.
 
@@ -833,10 +833,11 @@ Q code with S21 down to 14.13 dB (trim bench at fast and slow, 10
 seeds). MTF at 100u brings the fixed tail back near 1.05 mA: 16.56 dB at
 most at fast and 14.79 dB at least at 8.5 GHz at slow, with NF 11.57 dB
 at fast. The 6.5 GHz trims at slow then end at Q code 0 in some seeds,
-with S21 up to 16.47 dB. With the eight-segment DAC below (pass 6), the
-drift bench reads +1.64% at tt, +1.47% at slow and +1.68% at fast
-(extracted core), within the own row fc_supply's new limit of 2%. pl_gain's tail, about 1 point of what remains, is the
-next lever, and it needs the drawn cell changed.
+with S21 up to 16.47 dB (16.57 dB in the clean-clone run of 6b03739).
+With the eight-segment DAC below (pass 6), the drift bench reads +1.64%
+at tt, +1.47% at slow and +1.68% at fast (extracted core), within the
+own row fc_supply's new limit of 2%. pl_gain's tail, about 1 point of
+what remains, is the next lever, and it needs the drawn cell changed.
 
 Trials for C9
 -------------
@@ -881,7 +882,7 @@ passes, each read by the tunesweep bench at tt, slow and fast.
    "3 pass 2 with the fixed tail at 100u", "2.153:1", "2.72, 2.62, 2.87%"
    "4 refitted for 2.88% at fast on pass 3's own curves", "2.182:1", "2.91, 2.68, 2.98%"
    "5 pass 4 with the top four segment starts and two weights moved by a quarter or two", "2.180:1", "2.86, 2.68, 2.93%"
-   "6 pass 5 with every count raised by about 18% and three segment starts moved by a quarter, switch chains shared (kept)", "2.120:1", "2.83, 2.57, 2.90%"
+   "6 pass 5 with every count raised by about 18% and six segment starts moved by a quarter or two, switch chains shared (kept)", "2.120:1", "2.83, 2.57, 2.90%"
 
 The larger fixed tail lifts fc more at the bottom, where it is most of
 the tail, than at the top, so pass 3 lost span and pass 4 refitted. The
@@ -895,13 +896,17 @@ because a span stretched downwards moves the middle code down with it.
 With steps near 3% at fast all the way, code 16 lies at about 1.49
 times code 0, so code 0 must sit at 4.4 GHz or more at tt. Pass 6
 raised every count by about 18%, which also lowers the steps a little,
-since the curve flattens as the current grows, and moved three segment
-starts where a boundary step grew. Code 16 now sits at 6.62 GHz at tt
-(passband bench). The same run took 160 CPU-minutes against 113 before,
-because each AC run of the trim took 42% longer with the 42 MOS devices
-that pass 5 added to pl_fdac. In pass 6 the start and both weights of
-one set of segment bits share its switch chain, which removes 25 of
-them.
+since the curve flattens as the current grows, and moved six segment
+starts by a quarter or two where a boundary step grew. Code 16 now sits
+at 6.62 GHz at tt (passband bench). The run of b6ebdb8 also took 160
+CPU-minutes against 113 before, and each AC run of its trims took 42%
+longer. In pass 6 the start and both weights of one set of segment bits
+share its switch chain, which removes 25 MOS devices, yet the
+clean-clone run of pass 6 (commit 6b03739) took 171 CPU-minutes, so the
+device count is not the cause. An operating point of the macro takes
+about a third longer than with the former pl_fdac (six operating points
+at tt, by hand), and the share of the reference loop, the cascodes and
+the stacks in it was not traced.
 
 The kept law spans 4.43 to 9.39 GHz at tt (2.120:1), 4.74 to 9.38 GHz
 at slow and 4.37 to 9.69 GHz at fast, with largest steps of 2.83%,
@@ -920,7 +925,8 @@ to 17.0 against 11.9 to 12.6 at code 15 (loopgain bench, working tree of
 pass 6). The top Q code there reaches 0.42 to 0.52 of threshold, and the
 own row loop_margin_spread, met before at 1.30 to 1.34:1, reads 1.51 to
 1.87:1. These codes lie below every target at the locked corners, where
-the trims land at frequency codes 15 to 29. Both rows stand on
+the trims land at frequency codes 12 to 28 (clean-clone run of
+6b03739). Both rows stand on
 signoff/pending.
 
 Loop gain where the hot ss trims land (R29)
