@@ -57,7 +57,9 @@ Rollett and model rows are stretch rows, the specification's and the
 project's own, which gate nothing, except the project's own power-up rows
 at the end, which gate. The run ended `SIGNOFF OPEN`, with the misses on
 the pending list, and the three drawn cells' own configurations ended
-`SIGNOFF PASS`.
+`SIGNOFF PASS`. A second clean-clone run, of commit 07c06c2, which
+changes only documents after 6b03739, gave the same table in 28 min 24 s
+and 157 CPU-minutes (sign-off 1597 s).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -180,8 +182,9 @@ crossings miss a target or the S21 limit (design failures, sections 16,
 20, 21 and 22). The wider span lets ff devices with bcs passives at
 -40 C and 1.58 V trim 6.5 GHz, and fc moves at most 1.74% from 1.43 to
 1.58 V at every crossing (crossing run of the law's pass 5; the kept
-pass 6 was checked at the crossings with the tune bench only). The kick bench on the extracted core still rings
-at ff devices with wcs passives (0.998 at frequency code 15). Tails that
+pass 6 was checked at the crossings with the tune bench only). The kick
+bench on the extracted core still rings at ff devices with wcs passives
+(0.991 at frequency code 15 at 27 C, 0.993 at -40 C and 1.58 V). Tails that
 track the passives, or hold each stage's gain, were tried on an
 exploration copy and do not hold the top Q code at every crossing
 without losing slow, so that case stands on the pending list as out of
