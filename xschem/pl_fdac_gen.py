@@ -49,23 +49,29 @@ def mobius(values):
     return weights
 
 
-def groups():
-    """(name, gate bits, quarter count) for every non-empty group."""
-    out = []
-    for kind, table, lsb in (("O", A, []), ("A", a, ["trim_f0"]), ("B", b, ["trim_f1"])):
-        weights = mobius(table)
-        for s in range(8):
-            q = weights[s]
+SEG_BITS = ["trim_f2", "trim_f3", "trim_f4"]
+
+
+def weights():
+    """Quarter counts of the start (O) and both weights (A, B) by segment bits."""
+    out = {group: mobius(table) for group, table in (("O", A), ("A", a), ("B", b))}
+    for group, by_bits in out.items():
+        for s, q in by_bits.items():
             if q < 0:
-                raise SystemExit(f"group {kind}{s} has a negative weight {q}")
-            if q == 0:
-                continue
-            bits = lsb + [SEG_BITS[i] for i in range(3) if s >> i & 1]
-            out.append((f"{kind}{s}", bits, q))
+                raise SystemExit(f"group {group}{s} has a negative weight {q}")
     return out
 
 
-SEG_BITS = ["trim_f2", "trim_f3", "trim_f4"]
+def groups():
+    """(name, gate bits, quarter count) for every non-empty group."""
+    lsb = {"O": [], "A": ["trim_f0"], "B": ["trim_f1"]}
+    out = []
+    for group, by_bits in weights().items():
+        for s, q in by_bits.items():
+            if q:
+                bits = lsb[group] + [SEG_BITS[i] for i in range(3) if s >> i & 1]
+                out.append((f"{group}{s}", bits, q))
+    return out
 
 
 def switch_size(cells):
@@ -93,8 +99,7 @@ def code_cells(code):
         on = all({"trim_f0": f0, "trim_f1": f1, "trim_f2": s & 1,
                   "trim_f3": s >> 1 & 1, "trim_f4": s >> 2 & 1}[bit] for bit in bits)
         if on:
-            whole, half, quarter = cells_of(q)
-            total += whole + HALF * half + QUARTER * quarter
+            total += cell_equivalents(q)
     return total
 
 
@@ -228,13 +233,12 @@ def write(path):
             "the three groups share\n"
             "law in quarter cells:\n"
             f"  A = {A}\n  a = {a}\n  b = {b}")
-    groups()  # stops on a negative weight
-    weights = {group: mobius(table) for group, table in (("O", A), ("A", a), ("B", b))}
+    by_group = weights()
     for seg in range(8):
         x = x0 + 40 + seg * 800
         y = y0 + 380
         bits = [SEG_BITS[i] for i in range(3) if seg >> i & 1]
-        total = sum(cell_equivalents(weights[group][seg]) for group in "OAB")
+        total = sum(cell_equivalents(by_group[group][seg]) for group in "OAB")
         sh.text(x - 40, y - 60, f"segment bits {' '.join(bit.replace('trim_', '') for bit in bits) or 'none'}: "
                 f"{total:.3f} cells")
         # one chain of the segment bits, shared by the start and both weights
@@ -245,7 +249,7 @@ def write(path):
             node = nxt
             y += 100
         for col, (group, lsb) in enumerate((("O", None), ("A", "trim_f0"), ("B", "trim_f1"))):
-            q = weights[group][seg]
+            q = by_group[group][seg]
             if q == 0:
                 continue
             name = f"{group}{seg}"
