@@ -20,7 +20,8 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 # venv's bin goes first on the PATH that signoff hands down to them.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup netlist layout extract layout-plots test trim signoff tune-sweep crossings clean
+.PHONY: all setup netlist layout extract layout-plots test trim signoff tune-sweep crossings \
+        model-sweep model-yield clean
 
 all: netlist extract
 
@@ -123,6 +124,25 @@ tune-sweep: setup netlist extract
 # figure in doc/crossings.csv.
 crossings: setup netlist extract
 	$(PYTHON) benches/crossings.py doc/crossings.csv
+
+# ------------------------------------------------------------ model
+# The model bench draws its tables at tt, slow and fast, and the model then
+# sweeps every code pair (doc/model_sweep.csv) or trims 1000 seeds a corner
+# (doc/model_yield.csv). Both take too long for CI. signoff sim exits 1 for
+# a missed row as for a failed bench, so model_record.py checks each
+# corner's own output instead.
+MODEL_RUN := build/model
+
+$(MODEL_RUN)/tables.done: benches/model_bench.py model/pesto_loop_model.sv $(NETLISTS) $(EXTRACTED)
+	rm -rf $(MODEL_RUN)
+	-signoff sim signoff/pesto_loop.toml model --corner tt,slow,fast --out $(MODEL_RUN) -j 3
+	touch $@
+
+model-sweep: setup $(MODEL_RUN)/tables.done
+	$(PYTHON) benches/model_record.py sweep $(MODEL_RUN) doc/model_sweep.csv
+
+model-yield: setup $(MODEL_RUN)/tables.done
+	$(PYTHON) benches/model_record.py yield $(MODEL_RUN) doc/model_yield.csv --seeds 1000
 
 clean:
 	rm -rf build
