@@ -51,7 +51,7 @@ case threatens, or says that the fault only wastes work.
    "R11", "Each ladder pulls n1 to about 23 ohm at the centre, so the referred noise of pl_gain lifts NF to about 15 dB.", "nf", "Nothing loads n1 at the centre frequency.", "nf row of trim at every corner"
    "R12", "Feedback halves near 1 mA lose 8 to 9% of their fundamental at -36 dBm, which puts P1dB near -39 dBm.", "p1db", "One degenerated feedback pair, and every loop-gain transconductor keeps I_tail/G at or above 140 mV at fast.", "p1db at every corner"
    "R13", "Code spread times corner spread reaches 1.78:1 against a Q window of 1.61:1.", "kick at fast, bw_7g5 and s21_8g5 at slow", "The product of the two spreads is budgeted within 1.5:1, and no Q reference falls to zero at an end code.", "loopgain at end codes and Q codes 0 and 15, kick and bw_7g5 (0.42 to 0.85 of threshold at Q code 15 over codes and corners)"
-   "R14", "A model weighted by current, with tables every fourth code, misses the bent bottom of the tune curve by 4.0% at slow.", "model_fc", "The model fits G(I) per corner, with tables at codes 0 to 7 and every second code above.", "model bench and the planted pl_fdac fault, both still to come"
+   "R14", "A model weighted by current, with tables every fourth code, misses the bent bottom of the tune curve by 4.0% at slow.", "model_fc", "The model interpolates on the followers' G(I) per corner, with tables at codes 0 to 7, every second code above and code 31, at Q codes 0, 5, 10, 14 and 15.", "model_fc row of the model bench at every corner, and the planted doubled trim_f4 group in pl_fdac, which the model_fc row catches"
    "R15", "A 50 ohm section at the feedback bases loads n2, so the n2 and n3 poles stay 9:1 apart or more.", "tune rows, fc_error rows, s21 rows, bw_7g5", "The third pole sits at an active node, the followers' emitters.", "loopgain thresholds and tune"
    "R16", "At code 31 at slow a triode PMOS needs W/L near 527, and its own capacitance holds the span to about 1.19:1.", "tune rows, fc_error_6g5, fc_error_8g5", "The poles move through the followers' current, and the PMOS sets only Q.", "tune at every corner and make tune-sweep at tt"
    "R17", "Scaling pl_gain's current drops its gain from 5.85 to 4.02 across the codes, so the loop gain spreads 2.18:1 at slow.", "kick at fast, bw_7g5 and s21_8g5 at slow", "pl_gain's tail stays at 6 mA, and the code moves only the followers and the feedback tail.", "loopgain spread over codes and corners, kick and bw_7g5 (0.42 to 0.85 of threshold at Q code 15 over codes and corners)"

@@ -1009,3 +1009,52 @@ Pass 6 keeps every crossing's reach of pass 5 and raises it by 3 to 6%:
 ff, bcs, -40 C, 1.58 V still reaches 6.5 GHz, and the three hot
 crossings still stop below 8.5 GHz.
 
+
+23 The model's tables and spread
+================================
+
+The model maps the codes to fc, Q and S21 by the DAC law and the
+followers' G(I) between tabled codes, and linearly in the Q code. Its
+tables were first planned at Q codes 0, 5, 10 and 15. Before the model
+bench was written, AC runs at all 512 code pairs at tt, slow and fast on
+the extracted core (run by hand outside CI, on the working tree of
+commit f035290) were compared with the same equations written in
+Python, with the frequency codes of the model bench's table (Table 20).
+
+.. csv-table:: Table 20. Largest fc error of the model's equations over the untabled code pairs
+   :header: "Q codes of the table", "tt", "slow", "fast"
+   :widths: 30, 20, 20, 20
+
+   "0, 5, 10, 15", "2.07% (f 31, q 14)", "0.11% (f 15, q 14)", "1.95% (f 31, q 14)"
+   "0, 5, 10, 14, 15", "0.19% (f 15, q 12)", "0.06% (f 15, q 8)", "0.24% (f 15, q 12)"
+
+Q code 15 switches two cells more than the binary law of pl_qdac, and fc
+rises steeply towards it (at tt, code 31 moves 0.29% from Q code 13 to
+14 and 2.74% from 14 to 15), so a line from Q code 10 to 15 misses
+codes 11 to 14. The table now holds Q codes 0, 5, 10, 14 and 15. The
+model's own sweep from the tables of the model bench (make model-sweep
+on commit 293bb67) lies within 0.19%, 0.06% and 0.24% of those AC runs
+at all 407 untabled code pairs at tt, slow and fast, the same worst
+figures that the model bench prints at its 33 check pairs.
+
+The first cut of the spread drew each frequency code's share
+independently. The model bench's five mismatch seeds at tt showed a
+common move of fc that is larger at code 0 than at code 31 in four of
+them (-5.8% against -2.5% and +5.6% against +2.1% in the two largest),
+not a scatter from code to code, and independent draws of 1.2% would
+have reordered neighbouring codes of a part. The spread is now a common part and a tilt from code 0 to code 31,
+each with its own draw, so a part's tune curve stays monotonic.
+
+The trim yield on the model (make model-yield on commit 293bb67, 1000
+seeds a corner, spread from five mismatch seeds of the model bench)
+trims every seed within 2% of 6.5 and 7.5 GHz at every corner, and 999
+of 1000 seeds within 2% of 8.5 GHz at slow. Two misses are open and
+stand on the pending list as case_model_yield:
+
+- At slow, 2.3% of the seeds end the 6.5 GHz trim above 17 dB (up to
+  17.83 dB), because the Q search stops at Q code 0 and the model's S21
+  spread at slow is 0.79 dB. The transistor trims of the sign-off run
+  reach 16.57 dB at most over 10 seeds.
+- At slow one seed of 1000 reaches only 2.36% below 8.5 GHz at code 31,
+  with S21 of 10.6 dB, and 2.6% of the seeds end the 8.5 GHz trim
+  outside 13 to 17 dB.
