@@ -21,7 +21,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all setup netlist layout extract layout-plots test trim signoff tune-sweep crossings \
-        model-sweep model-yield clean
+        model-sweep model-yield datasheet-curves clean
 
 all: netlist extract
 
@@ -124,6 +124,30 @@ tune-sweep: setup netlist extract
 # figure in doc/crossings.csv.
 crossings: setup netlist extract
 	$(PYTHON) benches/crossings.py doc/crossings.csv
+
+# ------------------------------------------------------------ datasheet curves
+# Nominal runs at tt, slow and fast for doc/datasheet.rst, three simulations
+# at a time, each into its own folder, then one script a curve. signoff sim
+# exits 1 for a missed row as for a failed bench, so each script fails on a
+# missing or incomplete log itself. Nothing reads the power run, so it keeps
+# its exit status.
+DATASHEET := build/datasheet
+CURVE_SIM := signoff sim signoff/pesto_loop.toml
+
+datasheet-curves: setup netlist extract
+	rm -rf $(DATASHEET)
+	$(PYTHON) -m pip install -q --no-cache-dir matplotlib
+	-$(CURVE_SIM) trim --corner tt,slow,fast --samples 0 -j 3 --out $(DATASHEET)/trim
+	-$(CURVE_SIM) p1db --corner tt,slow,fast --samples 0 -j 3 --out $(DATASHEET)/p1db
+	-$(CURVE_SIM) tunesweep --corner tt,slow,fast -j 3 --out $(DATASHEET)/tunesweep
+	-$(CURVE_SIM) tunesweep --corner tt --at temp=-40,27,85 -j 3 --out $(DATASHEET)/tunesweep_temp
+	-$(CURVE_SIM) tunesweep --corner tt --at vdd=1.43,1.5,1.58 -j 3 --out $(DATASHEET)/tunesweep_vdd
+	$(PYTHON) doc/curves_tune.py $(DATASHEET)/tunesweep
+	$(PYTHON) doc/curves_response.py $(DATASHEET)/trim
+	$(PYTHON) doc/curves_compression.py $(DATASHEET)/p1db
+	$(PYTHON) doc/curves_drift.py $(DATASHEET)/tunesweep_temp $(DATASHEET)/tunesweep_vdd
+	klayout -zz -rd csv=doc/area.csv -r doc/curves_area.py
+	$(CURVE_SIM) power --corner tt,slow,fast -j 3 --out $(DATASHEET)/power
 
 # ------------------------------------------------------------ model
 # The model bench draws its tables at tt, slow and fast, and the model then

@@ -5,7 +5,6 @@
 
 import argparse
 import math
-import os
 import re
 import subprocess
 import sys
@@ -18,8 +17,8 @@ sys.path.insert(0, str(ROOT / "trim"))
 
 import measure                                        # noqa: E402
 from measure import MeasureError                      # noqa: E402
-from session import SimulationError, write_spiceinit  # noqa: E402
-from trim import BenchError, LoopBench, environment   # noqa: E402
+from session import write_spiceinit                   # noqa: E402
+from trim import BenchError, LoopBench, environment, print_figures   # noqa: E402
 
 # ---------------------------------------------------------------- codes
 # The table holds every frequency code up to 7, where the tune curve bends,
@@ -313,21 +312,7 @@ def main(argv=None):
     argparse.ArgumentParser(
         description="Draw the model's tables from AC runs at this corner and print its "
                     "fc error at codes outside them.").parse_args(argv)
-    log = []
-    try:
-        figures = run(log)
-    except (BenchError, MeasureError, SimulationError, OSError) as error:
-        log.append(f"failed: {error}")
-        print(f"model_bench.py: {error}", file=sys.stderr)
-        status = 1
-    else:
-        for name, value in figures.items():
-            print(f"{name} = {value:.6g}")
-        status = 0
-    folder = os.environ.get("SIGNOFF_DIR")
-    if folder and Path(folder).is_dir():
-        (Path(folder) / "model.log").write_text("\n".join(log) + "\n")
-    return status
+    return print_figures("model_bench.py", "model.log", run)
 
 
 if __name__ == "__main__":

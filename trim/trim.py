@@ -417,12 +417,18 @@ def main(argv=None):
                              "benches/pl_guess.spice (repeatable)")
     args = parser.parse_args(argv)
 
+    return print_figures("trim.py", "trim.log", lambda report: run(args.mode, args.dut, report))
+
+
+def print_figures(tool, log_name, work):
+    """Run work(report), print its figures as 'name = value', and keep the
+    report in the run folder. Returns the exit status."""
     report = []
     try:
-        figures = run(args.mode, args.dut, report)
+        figures = work(report)
     except (BenchError, MeasureError, SimulationError, OSError) as error:
         report.append(f"failed: {error}")
-        print(f"trim.py: {error}", file=sys.stderr)
+        print(f"{tool}: {error}", file=sys.stderr)
         status = 1
     else:
         for name, value in figures.items():
@@ -431,7 +437,7 @@ def main(argv=None):
 
     folder = os.environ.get("SIGNOFF_DIR")
     if folder and Path(folder).is_dir():
-        (Path(folder) / "trim.log").write_text("\n".join(report) + "\n")
+        (Path(folder) / log_name).write_text("\n".join(report) + "\n")
     if report and status == 0:
         print(report[-1], file=sys.stderr)
     return status

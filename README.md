@@ -161,8 +161,7 @@ In the run above the three drawn cells are simulated from their
 extracted netlists and the other four blocks from their schematics. The
 tool prints "on the schematic" for every row of that run, because part
 of the circuit is still schematic. Every binding row of the
-specification that is judged on transistors is met. The model's
-agreement waits for the model and stands on the pending list. The NF,
+specification that is judged on transistors is met. The NF,
 12.001 dB at fast on the first drawn core, fell below 11.7 dB at every
 locked corner when the feedback pair went from 2 to 4 units a side,
 which halves its base resistance, the largest noise term (design
@@ -188,12 +187,10 @@ bench on the extracted core still rings at ff devices with wcs passives
 track the passives, or hold each stage's gain, were tried on an
 exploration copy and do not hold the top Q code at every crossing
 without losing slow, so that case stands on the pending list as out of
-reach for this scheme (design failures, section 18). Not built yet: the
-SystemVerilog model with its bench and the model_fc row, the trim yield
-on the model, the planted pl_fdac fault and the datasheet. The planted
-swapped cross-coupling in pl_core is caught by the passband row, and the
-planted feedback unit on the wrong side of the pl_input layout is caught
-by LVS.
+reach for this scheme (design failures, section 18). The planted
+swapped cross-coupling in pl_core is caught by the passband row, the
+planted doubled trim_f4 group of pl_fdac by the model_fc row, and the
+planted feedback unit on the wrong side of the pl_input layout by LVS.
 
 A code change settles within about 140 ns (settle bench), so a tester
 waits at least that long before it measures. After a 100 ns vcc ramp from
@@ -201,6 +198,25 @@ waits at least that long before it measures. After a 100 ns vcc ramp from
 fast, and a kick at the top codes then decays (powerup bench, own gating
 rows powerup and powerup_ring). pesto_loop has no self-biased block, so
 no other start-up is shown.
+
+## Model and datasheet
+
+`model/pesto_loop_model.sv` is a timed real-number model for Icarus
+Verilog. It maps the trim codes to fc, Q and S21 through the frequency
+DAC law and tables of the macro's AC runs, settles 150 ns after a code
+change and filters a real-valued input. The model bench draws its tables
+and a mismatch spread at each corner and compares the model with the
+transistors at codes between the table's (model_fc row, 0.19%, 0.06% and
+0.24% at tt, slow and fast in the run of `make model-sweep` on commit
+293bb67). On 1000 seeds a corner of the model, the trim's own search
+trims every seed within 2% of every target at tt and fast. At slow 2.3%
+of the seeds end the 6.5 GHz trim above 17 dB and one seed misses 8.5 GHz
+by 2.36%, which stand on the pending list as case_model_yield (design
+failures, section 23). The datasheet, `doc/datasheet.rst`, gives the
+ports, operating conditions, results, curves at the three corners, the
+output match (S22 at worst -4.63 dB from 6.5 to 8.5 GHz, with no row),
+the supply and temperature sensitivity of fc, power and area (20983 um2
+drawn, about 0.048 mm2 with the estimate for the undrawn blocks).
 
 ## Layout
 
@@ -231,7 +247,7 @@ in two thirds of the time.
 ## Use
 
 The project needs the `signoff` command, the sign-off tool of this
-design flow, besides ngspice, xschem, Magic, KLayout, Netgen, GNU make and
+design flow, besides ngspice, xschem, Magic, KLayout, Netgen, Icarus Verilog, GNU make and
 Python 3 with its venv module. `make setup` installs NumPy and pytest into a virtual environment
 in `build/venv`, because pip refuses a Python that the distribution
 manages. The Makefile puts `build/venv/bin` first on PATH, so the
@@ -267,6 +283,15 @@ frequency code at tt in `doc/tune_tt.csv`. `make crossings` runs the
 short benches, the power-up run and the nominal trim at nine corners that cross process,
 passives, supply and temperature, which the locked corners do not, and
 records every printed figure in `doc/crossings.csv`.
+`make model-sweep` draws the model's tables at tt, slow and fast with the
+model bench and records the model at every code pair in
+`doc/model_sweep.csv`, and `make model-yield` trims 1000 seeds of the
+model a corner into `doc/model_yield.csv` (about 5 minutes each on 3
+cores). `make datasheet-curves` runs the nominal trim, its p1db mode, the
+tunesweep and power benches at tt, slow and fast, and the tunesweep bench
+at tt over temperature and supply, each into its own folder under
+`build/datasheet/`, then rewrites the CSVs and plots of
+`doc/datasheet.rst` (about 20 minutes, three simulations at a time).
 
 ## Layout of the project
 
@@ -274,9 +299,10 @@ records every printed figure in `doc/crossings.csv`.
 |-----------|---------------------------------------------------------------|
 | xschem/   | leaf schematics, and the generator of pl_fdac's schematic     |
 | spice/    | pl_core, its wire-load estimates and the pesto_loop top level |
-| benches/  | ngspice decks, the fixture and the crossing runs              |
-| trim/     | production trim script and its measurements                   |
+| benches/  | ngspice decks, the fixture, the model bench, crossing runs    |
+| trim/     | production trim script, its measurements and the model yield  |
+| model/    | real-number SystemVerilog model, its testbench and code sweep |
 | layout/   | device tables and Magic scripts of the drawn cells            |
 | signoff/  | sign-off configurations, locked limits and the pending list   |
 | tests/    | unit tests, test cases and planted faults                     |
-| doc/      | design review, failures and curves                            |
+| doc/      | datasheet and its curves, design review, failures             |
