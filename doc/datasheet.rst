@@ -88,8 +88,8 @@ Table 4 defines the three corners. slow is the headroom corner and fast the high
 =========
 
 Tables 5 and 6 are copied from the results table of the sign-off run made on a clean clone of
-commit 6b03739 (``signoff run signoff/pesto_loop.toml``, 10 fixed mismatch seeds a corner for
-the trimmed rows). In that run pl_input, pl_gain and pl_qctl were simulated from their extracted
+commit 71fe8bd (``signoff run signoff/pesto_loop.toml``, 10 fixed mismatch seeds a corner for
+the trimmed rows), which ended ``SIGNOFF PASS``. In that run pl_input, pl_gain and pl_qctl were simulated from their extracted
 netlists and the other four blocks from their schematics with estimated wire loads. The
 sign-off tool marks a run "on the schematic" while any block is schematic, so every row reads
 that way. Limits are the specification's, and the last two rows of Table 5 are stretch rows,
@@ -115,7 +115,7 @@ which gate nothing.
    "supply power at the top frequency code, from a transient", "at most 45", "30.891", "mW", "tt", "30.891", "met on the schematic"
    "differential ring 15 to 20 ns after a kick over that 1 to 6 ns after, top Q code", "at most 0.5", "0.056314", "", "slow", "0.0057364 to 0.056314", "met on the schematic"
    "least Rollett factor from 1 to 20 GHz at the top Q code", "at least 1", "12.765", "", "tt", "12.765 to 61.492", "met on the schematic"
-   "largest difference of the model's centre frequency from the transistors, across codes", "at most 1.5", "", "%", "", "", "not measured"
+   "largest difference of the model's centre frequency from the transistors, across codes", "at most 1.5", "0.23958", "%", "fast", "0.056743 to 0.23958", "met on the schematic"
    "input third-order intercept at the trimmed 7.5 GHz codes (stretch)", "at least -25", "-30.501", "dBm", "slow", "-30.501 to -28.658", "missed on the schematic"
    "spread of Q after trim at 7.5 GHz, sigma over mean (stretch)", "at most 0.1", "0.040538", "", "tt", "0.013955 to 0.040538", "met on the schematic"
 
@@ -384,8 +384,9 @@ from AC runs at frequency codes 0 to 7, every second code above and code 31, at 
 10, 14 and 15, and the spread from five mismatch seeds at frequency codes 0, 16 and 31. It then
 compares the model with AC runs at the odd codes 9 to 29 at Q codes 3, 8 and 12. Table 15 gives
 its figures from the run of ``make model-sweep`` on commit 293bb67 (extracted pl_input, pl_gain
-and pl_qctl, the other blocks schematic). Over all 407 untabled code pairs, AC runs made outside
-CI agree with the model to the same worst figures (design failures note, section 23).
+and pl_qctl, the other blocks schematic). The sign-off run of commit 71fe8bd printed the same
+largest errors. Over all 407 untabled code pairs, AC runs made outside CI agree with the model to
+the same worst figures (design failures note, section 23).
 
 .. csv-table:: Table 15. Model against the transistors, and the spread drawn for the model
    :header: "Corner", "Largest fc error (%)", "Where (f, q)", "Common fc spread (%)", "fc tilt (%)", "S21 spread (dB)"

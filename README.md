@@ -44,22 +44,25 @@ the DAC switches directly.
 ## Results
 
 The table below is copied from `spec/table.md` of the sign-off run made by
-`.ci/run` on a clean clone of commit 6b03739 on 2026-12-20
-(`signoff run signoff/pesto_loop.toml`, kind models, 1826 s on 8 cores;
-the whole of `.ci/run` took 32 min 25 s and 171 CPU-minutes, user plus
+`.ci/run` on a clean clone of commit 71fe8bd on 2026-12-21
+(`signoff run signoff/pesto_loop.toml`, kind models, 1672 s on 8 cores;
+the whole of `.ci/run` took 29 min 55 s and 147 CPU-minutes, user plus
 system time from `/usr/bin/time`). pl_input, pl_gain and pl_qctl are
 simulated from their extracted netlists, and pl_outbuf, pl_fdac, pl_qdac
 and pl_bias from their schematics with estimated wire loads on the links
 to them. The tool marks every row of this mixed run "on the schematic".
 The figures are at the corners tt, slow and fast, and the trimmed rows
-from 10 fixed mismatch seeds a corner. The rows after the power, kick,
-Rollett and model rows are stretch rows, the specification's and the
-project's own, which gate nothing, except the project's own power-up rows
-at the end, which gate. The run ended `SIGNOFF OPEN`, with the misses on
-the pending list, and the three drawn cells' own configurations ended
-`SIGNOFF PASS`. A second clean-clone run, of commit 07c06c2, which
-changes only documents after 6b03739, gave the same table in 28 min 24 s
-and 157 CPU-minutes (sign-off 1597 s).
+from 10 fixed mismatch seeds a corner. The rows after the model row are
+stretch rows, the specification's and the project's own, which gate
+nothing, except the project's own power-up rows, which gate. The run
+ended `SIGNOFF PASS`: every binding row is met, and both planted circuit
+faults are caught (the swapped cross-coupling by the passband row, the
+doubled trim_f4 group of pl_fdac by the model_fc row with 7.78%, 6.92%
+and 8.34% at tt, slow and fast). The three drawn cells' own
+configurations ended `SIGNOFF PASS` as well. The project's own misses
+stand on the pending list. An earlier clean-clone run, of commit 84e9631
+before `noopiter` and the new order of the own rows, gave the same table
+in 38 min 44 s and 187 CPU-minutes (sign-off 2198 s).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -79,9 +82,11 @@ and 157 CPU-minutes (sign-off 1597 s).
 | supply power at the top frequency code, from a transient | at most 45 | 30.891 | mW | tt | 30.891 | 30.891 | met on the schematic |
 | differential ring 15 to 20 ns after a kick over that 1 to 6 ns after, top Q code | at most 0.5 | 0.056314 |  | slow | 0.0057364 | 0.056314 | met on the schematic |
 | least Rollett factor from 1 to 20 GHz at the top Q code | at least 1 | 12.765 |  | tt | 12.765 | 61.492 | met on the schematic |
-| largest difference of the model's centre frequency from the transistors, across codes | at most 1.5 |  | % |  |  |  | not measured |
+| largest difference of the model's centre frequency from the transistors, across codes | at most 1.5 | 0.23958 | % | fast | 0.056743 | 0.23958 | met on the schematic |
 | input third-order intercept at the trimmed 7.5 GHz codes | at least -25 | -30.501 | dBm | slow | -30.501 | -28.658 | missed on the schematic (stretch) |
 | spread of Q after trim at 7.5 GHz, sigma over mean | at most 0.1 | 0.040538 |  | tt, sigma/mean of 10 samples | 0.013955 | 0.040538 | met on the schematic (stretch) |
+| time after a 100 ns vcc ramp for supply current and Q gate to settle, frequency and Q codes 15 | at most 300 | 89.121 | ns | fast | 57.094 | 89.121 | met on the schematic |
+| ring 15 to 20 ns after a kick at the end of the power-up run over that 1 to 6 ns after | at most 0.5 | 0.0028203 |  | slow | 0.0021815 | 0.0028203 | met on the schematic |
 | largest fraction of the oscillation threshold at Q code 15, frequency codes 0, 15, 31 | at most 0.95 | 0.85457 |  | tt | 0.74356 | 0.85457 | met on the schematic (stretch) |
 | least fraction of the oscillation threshold at Q code 15, enough for Q 8 | at least 0.74 | 0.42295 |  | fast | 0.42295 | 0.51716 | missed on the schematic (stretch) |
 | spread of that fraction over the frequency codes at Q code 15 | at most 1.5 | 1.8654 |  | fast | 1.5057 | 1.8654 | missed on the schematic (stretch) |
@@ -110,8 +115,6 @@ and 157 CPU-minutes (sign-off 1597 s).
 | largest move of fc at -40 C and 85 C from its value at 27 C, frequency codes 0, 16, 31, Q code 8 | at most 2 | 22.951 | % | fast | 21.24 | 22.951 | missed on the schematic (stretch) |
 | move of fc from 1.43 V to 1.58 V at 27 C, frequency code 16, Q code 8 | at most 2 | 1.6839 | % | fast | 1.4743 | 1.6839 | met on the schematic (stretch) |
 | ring after the trim's own kick at its final codes, worst of the three targets | at most 0.5 | 0.0061954 |  | fast | 0.0025898 | 0.0061954 | met on the schematic (stretch) |
-| time after a 100 ns vcc ramp for supply current and Q gate to settle, frequency and Q codes 15 | at most 300 | 89.121 | ns | fast | 57.094 | 89.121 | met on the schematic |
-| ring 15 to 20 ns after a kick at the end of the power-up run over that 1 to 6 ns after | at most 0.5 | 0.0028203 |  | slow | 0.0021815 | 0.0028203 | met on the schematic |
 
 The thinnest margins are S21 at the trimmed 6.5 GHz codes at slow (up to
 16.57 dB, where some trims end at Q code 0) and at the 7.5 GHz codes at
@@ -122,13 +125,14 @@ tt (6.62 GHz against at least 6.5 GHz). The design failures note,
 sections 11 to 17 and 20 to 22, gives the trials behind these figures,
 and `doc/crossings.csv` holds the crossing runs made on the extracted
 core. The whole run stands above the 100 CPU-minutes budgeted for CI:
-171 CPU-minutes, against 111 to 113 in the two runs before this
-circuit. An operating point of the macro takes about a third longer
-than with the former pl_fdac (six operating points at tt run by hand
-outside CI: 11.6 s against 9.4 s, model loading included), and each AC
-run of the trim about 40% longer. The reference loop, the cascodes and
-the stacked cells of pl_fdac add 17 MOS devices and one npn13G2, and the
-share of each in the extra time was not traced.
+147 CPU-minutes. By the time spans of the run folders of the
+clean-clone run of 84e9631, the trim's 33 runs took about 74 minutes in
+all, its p1db mode 32 and the power-up bench 25 (two 440 ns transients
+at a 5 ps step). An operating point of this macro never converges by plain
+Newton from its guess and always ends in gmin stepping, so `noopiter`
+now skips the plain step. That halves each operating point and gives
+the same solution at all 512 code pairs at tt, slow and fast (within
+1e-9 in fc, Q and S21, AC runs outside CI).
 
 ## Status
 
@@ -161,7 +165,8 @@ In the run above the three drawn cells are simulated from their
 extracted netlists and the other four blocks from their schematics. The
 tool prints "on the schematic" for every row of that run, because part
 of the circuit is still schematic. Every binding row of the
-specification that is judged on transistors is met. The NF,
+specification that is judged on transistors is met, and so is the
+model's agreement with them (model_fc). The NF,
 12.001 dB at fast on the first drawn core, fell below 11.7 dB at every
 locked corner when the feedback pair went from 2 to 4 units a side,
 which halves its base resistance, the largest noise term (design
