@@ -13,23 +13,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "trim"))
+sys.path.insert(0, str(ROOT / "doc"))
 
 import model_yield                                    # noqa: E402
+from curves_common import CurveError, revision        # noqa: E402
 from measure import MeasureError                      # noqa: E402
 from model_bench import MODEL_SOURCES, read_sweep     # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
-
-
-def revision():
-    """Short commit of the working tree, and whether it holds changes."""
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                          capture_output=True, text=True)
-    if head.returncode != 0:
-        raise MeasureError("git cannot name the commit")
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    return head.stdout.strip() + (" with uncommitted changes" if dirty else "")
 
 
 def corner_tables(folder, corners=CORNERS):
@@ -103,7 +94,7 @@ def main(argv=None):
             write_sweep(tables, args.csv, note)
         else:
             write_yield(tables, args.seeds, args.csv, note)
-    except (MeasureError, OSError) as error:
+    except (MeasureError, CurveError, OSError) as error:
         print(f"model_record.py: {error}", file=sys.stderr)
         return 1
     return 0

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -33,6 +34,21 @@ def revision():
     except (OSError, subprocess.CalledProcessError) as error:
         raise CurveError(f"git cannot name the commit: {error}") from None
     return head + (" with uncommitted changes" if dirty else "")
+
+
+def deck_settings(text, parameter, name="deck"):
+    """Temperature and one parameter that a deck sets, each to a single value."""
+    # signoff repeats the header's vdd further down the deck
+    temps = sorted(set(re.findall(r"^\.temp\s+(\S+)\s*$", text, re.MULTILINE)))
+    values = sorted(set(re.findall(rf"^\.param\s+{parameter}\s*=\s*(\S+)\s*$", text,
+                                   re.MULTILINE)))
+    if len(temps) != 1 or len(values) != 1:
+        raise CurveError(f"{name} must set one .temp and one {parameter}, "
+                         f"has {temps or 'none'} and {values or 'none'}")
+    try:
+        return float(temps[0]), float(values[0])
+    except ValueError:
+        raise CurveError(f"{name}: unreadable .temp {temps[0]} or {parameter} {values[0]}") from None
 
 
 def write_csv(path, command, runs, header, rows, notes=()):

@@ -4,12 +4,11 @@
 # ---------------------------------------------------------------------------
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from curves_common import ROOT, CurveError, pyplot, revision, save, write_csv   # noqa: E402
+from curves_common import ROOT, CurveError, deck_settings, pyplot, revision, save, write_csv   # noqa: E402
 
 import tune_record                                                          # noqa: E402
 
@@ -23,17 +22,7 @@ CODE_COLOURS  = {0: "tab:purple", 16: "tab:orange", 31: "tab:cyan"}
 
 def condition(deck_text, name="deck"):
     """Temperature and supply that a signoff deck was run at."""
-    # signoff repeats the header's vdd further down the deck
-    temps = sorted(set(re.findall(r"^\.temp\s+(\S+)\s*$", deck_text, re.MULTILINE)))
-    supplies = sorted(set(re.findall(r"^\.param\s+vdd\s*=\s*(\S+)\s*$", deck_text,
-                                     re.MULTILINE)))
-    if len(temps) != 1 or len(supplies) != 1:
-        raise CurveError(f"{name} must set one .temp and one vdd, "
-                         f"has {temps or 'none'} and {supplies or 'none'}")
-    try:
-        return float(temps[0]), float(supplies[0])
-    except ValueError:
-        raise CurveError(f"{name}: unreadable .temp {temps[0]} or vdd {supplies[0]}") from None
+    return deck_settings(deck_text, "vdd", name)
 
 
 def read_sweep(out):

@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from curves_common import (CORNERS, COLOURS, ROOT, STYLES, TARGETS, CurveError,   # noqa: E402
-                           pyplot, revision, save, write_csv)
+                           deck_settings, pyplot, revision, save, write_csv)
 
 import measure                                                     # noqa: E402
 import summary                                                     # noqa: E402
@@ -46,16 +46,7 @@ NF_LINE       = re.compile(r"^nf (\w+): (\S+) dB$")
 
 def header_values(path):
     """Temperature and trim pin level of one corner header."""
-    text = Path(path).read_text()
-    temps = re.findall(r"^\.temp\s+(\S+)\s*$", text, re.MULTILINE)
-    levels = re.findall(r"^\.param\s+vdig\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-    if len(temps) != 1 or len(levels) != 1:
-        raise CurveError(f"{path} must set .temp and vdig once each, "
-                         f"has {len(temps)} and {len(levels)}")
-    try:
-        return float(temps[0]), float(levels[0])
-    except ValueError:
-        raise CurveError(f"{path}: unreadable .temp {temps[0]} or vdig {levels[0]}") from None
+    return deck_settings(Path(path).read_text(), "vdig", path)
 
 
 def trim_run(out, corner):
