@@ -62,7 +62,10 @@ and 8.34% at tt, slow and fast). The three drawn cells' own
 configurations ended `SIGNOFF PASS` as well. The project's own misses
 stand on the pending list. An earlier clean-clone run, of commit 84e9631
 before `noopiter` and the new order of the own rows, gave the same table
-in 38 min 44 s and 187 CPU-minutes (sign-off 2198 s).
+in 38 min 44 s and 187 CPU-minutes (sign-off 2198 s). A later one, of
+commit 9593b38, which adds only tests and tidies scripts outside the
+sign-off after 71fe8bd, gave the same table and verdicts in 31 min 39 s
+and 154 CPU-minutes (sign-off 1777 s, 287 unit tests).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
