@@ -5,7 +5,6 @@
 
 import argparse
 import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -18,9 +17,12 @@ sys.path.insert(0, str(ROOT / "doc"))
 import model_yield                                    # noqa: E402
 from curves_common import CurveError, revision        # noqa: E402
 from measure import MeasureError                      # noqa: E402
-from model_bench import MODEL_SOURCES, read_sweep     # noqa: E402
+from model_bench import run_model                     # noqa: E402
+from search import F_CODES, Q_CODES                   # noqa: E402
+from trim import BenchError                           # noqa: E402
 
-CORNERS = ("tt", "slow", "fast")
+CORNERS   = ("tt", "slow", "fast")
+ALL_PAIRS = [(fcode, qcode) for fcode in range(F_CODES) for qcode in range(Q_CODES)]
 
 
 def corner_tables(folder, corners=CORNERS):
@@ -40,15 +42,7 @@ def corner_tables(folder, corners=CORNERS):
 
 def sweep(table, seeds, folder):
     """The model's figures at every code pair for seeds 0 to seeds - 1."""
-    build = Path(folder) / "sweep.vvp"
-    out = Path(folder) / f"sweep_{table.parent.name}.txt"
-    for command in (["iverilog", "-g2012", "-o", str(build), *map(str, MODEL_SOURCES)],
-                    ["vvp", "-n", str(build), f"+table={table}", f"+seeds={seeds}",
-                     f"+out={out}"]):
-        result = subprocess.run(command, capture_output=True, text=True)
-        if result.returncode != 0 or re.search(r"(?im)^(fatal|error)", result.stdout):
-            raise MeasureError(f"{command[0]} failed: {(result.stdout + result.stderr)[-400:]}")
-    return read_sweep(out, seeds=set(range(seeds)))
+    return run_model(folder, table, ALL_PAIRS, seeds)
 
 
 def write_sweep(tables, path, note):
@@ -94,7 +88,7 @@ def main(argv=None):
             write_sweep(tables, args.csv, note)
         else:
             write_yield(tables, args.seeds, args.csv, note)
-    except (MeasureError, CurveError, OSError) as error:
+    except (BenchError, MeasureError, CurveError, OSError) as error:
         print(f"model_record.py: {error}", file=sys.stderr)
         return 1
     return 0

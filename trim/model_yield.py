@@ -1,9 +1,7 @@
-#!/usr/bin/env python3
 # ---------------------------------------------------------------------------
 # model_yield.py: the production trim run on the model's seeds
 # ---------------------------------------------------------------------------
 
-import argparse
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -11,13 +9,10 @@ from pathlib import Path
 import numpy as np
 
 HERE = Path(__file__).resolve().parent
-ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
-sys.path.insert(0, str(ROOT / "benches"))
 
 import search                                         # noqa: E402
 from measure import MeasureError                      # noqa: E402
-from model_bench import read_sweep                    # noqa: E402
 from search import Search, Sweep                      # noqa: E402
 from trim import BANDWIDTH_BOUNDS, TARGETS            # noqa: E402
 
@@ -92,31 +87,3 @@ def summary(trims):
         row["s21_max_db"] = max(gains) if gains else float("nan")
         rows.append(row)
     return rows
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Trim every seed of a model sweep and sum up.")
-    parser.add_argument("corner")
-    parser.add_argument("sweep", help="output of the model's sweep program over all codes")
-    parser.add_argument("seeds", type=int, help="seeds the sweep must hold")
-    args = parser.parse_args(argv)
-
-    try:
-        model = parts(read_sweep(args.sweep, seeds=set(range(args.seeds))))
-        if sorted(model) != list(range(args.seeds)):
-            raise MeasureError(f"the sweep holds {len(model)} seeds, not {args.seeds}")
-        trims = {seed: trim_part(part) for seed, part in model.items()}
-        rows = summary(trims)
-    except (MeasureError, OSError) as error:
-        print(f"model_yield.py: {error}", file=sys.stderr)
-        return 1
-
-    for row in rows:
-        print(f"{args.corner},{row['target']},{row['seeds']},{row['within_2_pct']:.4f},"
-              f"{row['within_1_pct']:.4f},{row['s21_in_limits']:.4f},{row['stopped']},"
-              f"{row['worst_error_pct']:.3f},{row['s21_min_db']:.2f},{row['s21_max_db']:.2f}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
