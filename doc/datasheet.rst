@@ -73,6 +73,8 @@ The fixture drives the input from 50 ohm a side through 100 pF DC blocks and loa
 with 50 ohm through 100 pF. S-parameters are referred to the fixture side of the DC blocks, so
 the blocks count with the macro. The trim pins are driven through 1 kohm and hold their code
 from the operating point on, as on a tester. A code change settles within about 140 ns.
+The centre frequency fc is the frequency of the peak of \|S21\|, and the trim centres that peak
+on the target.
 
 Table 4 defines the three corners. slow is the headroom corner and fast the high-frequency one.
 
@@ -94,6 +96,11 @@ netlists and the other four blocks from their schematics with estimated wire loa
 sign-off tool marks a run "on the schematic" while any block is schematic, so every row reads
 that way. Limits are the specification's, and the last two rows of Table 5 are stretch rows,
 which gate nothing.
+
+The trimmed rows are met for a part trimmed at each corner's own temperature and supply. A part
+trimmed once does not meet the specification's main figure, a centre frequency held within 2% of
+target after production trim at every corner. At its held codes the trimmed centre frequency
+fails at -40 C and 85 C, and S21, bandwidth and compression fail with it.
 
 .. csv-table:: Table 5. Rows of the specification
    :header: "Row", "Limit", "Worst", "Unit", "Where", "Least to greatest", "Status"
@@ -294,9 +301,9 @@ fails unless the two agree at 27 C and 1.5 V. The data are in ``doc/drift.csv``.
    Figure 6. Move of fc at fixed codes against temperature and supply, tt
 
 Table 12 gives the figures. A part trimmed at 27 C does not hold its centre frequency over
-temperature. fc falls by 0.25 to 0.29% of its 27 C value per kelvin, far beyond the project's own
-2% row, so the code must be trimmed again, or tracked, when the temperature moves (design
-failures note, sections 12 and 16). The supply moves fc by at most 1.01% either way from 1.5 V,
+temperature. fc falls by 0.25 to 0.29% of its 27 C value per kelvin, far beyond the 2% of the
+specification's main figure, so the code must be trimmed again, or tracked, when the temperature
+moves (design failures note, sections 12 and 16). The supply moves fc by at most 1.01% either way from 1.5 V,
 and by 1.64% from 1.43 to 1.58 V at code 16.
 
 .. csv-table:: Table 12. Centre frequency at fixed codes, tt, Q code 8

@@ -61,8 +61,8 @@ case threatens, or says that the fault only wastes work.
 3 Later review
 ==============
 
-A later review of the revised plan found the four cases of Table 2. Their status and cover are
-taken from the sign-off run that the README records.
+A later review of the revised plan found cases S1 to S4 of Table 2, and S5 was found later in the
+documents. Their status and cover are taken from the sign-off run that the README records.
 
 .. csv-table:: Table 2. Later review cases
    :header: "Case", "Failing case", "Severity", "Fix", "Covered by", "Status"
@@ -72,6 +72,7 @@ taken from the sign-off run that the README records.
    "S2", "Raising the followers' current together with C3 holds the n3 pole but leaves their distortion unchanged, so P1dB stays near -43 dBm.", "p1db", "None in the followers, because their distortion follows the pole they set. The fallback of the architecture, section 1, stands if p1db misses.", "p1db at every corner", "holds for the followers, and P1dB is met by moving gain out of the loop: -33.7 to -35.4 dBm"
    "S3", "A directly driven linear 5-bit DAC makes its largest relative step at code 0, so a 1.8:1 span pushes that step above 3%.", "fc_error rows", "pl_fdac has eight segments, selected by trim_f4, trim_f3 and trim_f2, each with its own trim_f0 and trim_f1 weights in quarter cells.", "make tune-sweep at tt and the tunesweep bench at every corner", "fixed: the largest step is 2.57 to 2.90%"
    "S4", "The threshold falls and then rises across the codes, so a feedback tail scaled with the followers' current widens the loop-gain spread.", "kick at fast, bw_7g5 and s21 rows at slow", "The tail has a fixed offset of 1.33 mA and rises with the code, and the spread is measured at codes 0, 15 and 31.", "loopgain at codes 0, 15 and 31 at every corner", "fixed, then open again: the spread over codes was 1.2 to 1.34:1; with code 0 moved down to 4.37 to 4.74 GHz it is 1.51 to 1.87:1 (case_loop_margin_spread)"
+   "S5", "A part trimmed once at 27 C leaves the 2% window at -40 C and 85 C, yet the documents called the trimmed rows met.", "main figure", "The documents limit the trimmed rows to a trim at each corner.", "fc_drift own row", "open"
 
 3a Review of the revision after the first circuit
 ================================================

@@ -58,7 +58,12 @@ nothing, except the project's own power-up rows, which gate. The run
 ended `SIGNOFF PASS`: every binding row is met, and both planted circuit
 faults are caught (the swapped cross-coupling by the passband row, the
 doubled trim_f4 group of pl_fdac by the model_fc row with 7.78%, 6.92%
-and 8.34% at tt, slow and fast). The three drawn cells' own
+and 8.34% at tt, slow and fast). The trimmed rows are met for a part
+trimmed at each corner's own temperature and supply. A part trimmed once
+does not meet the specification's main figure, a centre frequency held
+within 2% of target after production trim at every corner. At its held
+codes the trimmed centre frequency fails at -40 C and 85 C, and S21,
+bandwidth and compression fail with it. The three drawn cells' own
 configurations ended `SIGNOFF PASS` as well. The project's own misses
 stand on the pending list. An earlier clean-clone run, of commit 84e9631
 before `noopiter` and the new order of the own rows, gave the same table
@@ -168,8 +173,12 @@ In the run above the three drawn cells are simulated from their
 extracted netlists and the other four blocks from their schematics. The
 tool prints "on the schematic" for every row of that run, because part
 of the circuit is still schematic. Every binding row of the
-specification that is judged on transistors is met, and so is the
-model's agreement with them (model_fc). The NF,
+specification that is judged on transistors is met for a part trimmed
+at each corner's own temperature and supply, and so is the model's
+agreement with them (model_fc). A part trimmed once, at one temperature
+and supply, does not meet the specification's main figure, because its
+centre frequency at the held codes leaves the 2% window at -40 C and
+85 C (case_fc_drift). The NF,
 12.001 dB at fast on the first drawn core, fell below 11.7 dB at every
 locked corner when the feedback pair went from 2 to 4 units a side,
 which halves its base resistance, the largest noise term (design
@@ -182,7 +191,11 @@ loop-gain spread at the locked corners, so the tails are on iref again
 (design failures, section 12). The own rows for the drift of fc over
 temperature, the tuning range of each process set at 85 C, and the reach
 and spread of the top Q code over the frequency codes are missed and
-stand on the pending list. At the crossings of process, passives, supply
+stand on the pending list. A part of the slow process set does not reach
+8.5 GHz at 27 C and 1.5 V either, even at the top frequency and Q codes,
+so a tester at room temperature cannot trim it to 8.5 GHz. No bench of the
+project reads code 31 of the slow process set at 27 C
+(case_temperature_span). At the crossings of process, passives, supply
 and temperature that `make crossings` ran on the extracted core, ff
 devices with wcs passives ring at the top Q code, and six other
 crossings miss a target or the S21 limit (design failures, sections 16,
