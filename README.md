@@ -70,7 +70,10 @@ before `noopiter` and the new order of the own rows, gave the same table
 in 38 min 44 s and 187 CPU-minutes (sign-off 2198 s). A later one, of
 commit 9593b38, which adds only tests and tidies scripts outside the
 sign-off after 71fe8bd, gave the same table and verdicts in 31 min 39 s
-and 154 CPU-minutes (sign-off 1777 s, 287 unit tests).
+and 154 CPU-minutes (sign-off 1777 s, 287 unit tests). The clean-clone
+run of commit 1072d6a, which changes only documents, gave the same table
+and verdicts on 2026-12-21 in 26 min 45 s and 141 CPU-minutes (sign-off
+1495 s, 287 unit tests).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
