@@ -303,8 +303,8 @@ fails unless the two agree at 27 C and 1.5 V. The data are in ``doc/drift.csv``.
 Table 12 gives the figures. A part trimmed at 27 C does not hold its centre frequency over
 temperature. fc falls by 0.25 to 0.29% of its 27 C value per kelvin, far beyond the 2% of the
 specification's main figure, so the code must be trimmed again, or tracked, when the temperature
-moves (design failures note, sections 12 and 16). The supply moves fc by at most 1.01% either way from 1.5 V,
-and by 1.64% from 1.43 to 1.58 V at code 16.
+moves (design failures note, sections 12 and 16). The supply moves fc by at most 1.01% either way
+from 1.5 V, and by 1.64% from 1.43 to 1.58 V at code 16.
 
 .. csv-table:: Table 12. Centre frequency at fixed codes, tt, Q code 8
    :header: "Frequency code", "fc at 27 C, 1.5 V (GHz)", "-40 C", "85 C", "1.43 V", "1.58 V"

@@ -177,11 +177,8 @@ extracted netlists and the other four blocks from their schematics. The
 tool prints "on the schematic" for every row of that run, because part
 of the circuit is still schematic. Every binding row of the
 specification that is judged on transistors is met for a part trimmed
-at each corner's own temperature and supply, and so is the model's
-agreement with them (model_fc). A part trimmed once, at one temperature
-and supply, does not meet the specification's main figure, because its
-centre frequency at the held codes leaves the 2% window at -40 C and
-85 C (case_fc_drift). The NF,
+at each corner's own temperature and supply (case_fc_drift), and so is
+the model's agreement with them (model_fc). The NF,
 12.001 dB at fast on the first drawn core, fell below 11.7 dB at every
 locked corner when the feedback pair went from 2 to 4 units a side,
 which halves its base resistance, the largest noise term (design
@@ -197,8 +194,7 @@ and spread of the top Q code over the frequency codes are missed and
 stand on the pending list. A part of the slow process set does not reach
 8.5 GHz at 27 C and 1.5 V either, even at the top frequency and Q codes,
 so a tester at room temperature cannot trim it to 8.5 GHz. No bench of the
-project reads code 31 of the slow process set at 27 C
-(case_temperature_span). At the crossings of process, passives, supply
+project reads code 31 of that set at 27 C (case_temperature_span). At the crossings of process, passives, supply
 and temperature that `make crossings` ran on the extracted core, ff
 devices with wcs passives ring at the top Q code, and six other
 crossings miss a target or the S21 limit (design failures, sections 16,
